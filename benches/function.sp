@@ -1,0 +1,52 @@
+* pufstacklna whole circuit from power-up, then a 6 GHz tone
+* ==============================================================================
+* function.sp  start-up, supply power at code 8, gain at the trimmed code
+* ==============================================================================
+* Supply power is the code sweep's code 8 window: 20 ns, 120 whole periods of
+* 6 GHz, bench supply current with IREF. Then the whole circuit starts again
+* from zero: supply and IREF ramp over 100 ns, the pins take the trimmed code
+* at 150 ns, a -40 dBm tone starts at 400 ns and the gain is read over the
+* last 2 ns.
+
+.include $ROOT/circuit/lna.sp
+.include $ROOT/circuit/match.sp
+.include $ROOT/models/coil.sp
+.include $ROOT/models/pad.sp
+.include $ROOT/benches/fixture.sp
+
+vtone   source  0       dc 0 sin(0 0 6e9 400n)
+rsource source  rfin    50
+rload   rfout   0       50
+
+.control
+set num_threads=1
+.include $ROOT/benches/code_sweep.inc
+.include $ROOT/benches/trim_select.inc
+
+let power_mw = -1e3*supply*$supply_current8
+print power_mw
+
+* ------------------------------------------------------------------------------
+* Power-up sequence
+* ------------------------------------------------------------------------------
+alter @vsup[pwl] = [ 0 0 100n $&supply ]
+alter @iref[pwl] = [ 0 0 100n 100u ]
+alter @vtrim0[pwl] = [ 0 0 150n 0 150.1n $&level0 ]
+alter @vtrim1[pwl] = [ 0 0 150n 0 150.1n $&level1 ]
+alter @vtrim2[pwl] = [ 0 0 150n 0 150.1n $&level2 ]
+alter @vtrim3[pwl] = [ 0 0 150n 0 150.1n $&level3 ]
+alter @vtone[sin] = [ 0 6.3246m 6e9 400n ]
+
+save v(rfout) i(vcore)
+tran 2.6p 410n 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat v(rfout)
+
+* start-up: settled core current against the sweep's at the same code
+meas tran startup_current avg i(vcore) from=390n to=400n
+let startup_current_ma = startup_current*1e3
+let startup_error_pct = 100*(startup_current - $current_trimmed)/$current_trimmed
+print startup_current_ma startup_error_pct
+.endc
+.end

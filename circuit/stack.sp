@@ -1,0 +1,50 @@
+* ==============================================================================
+* stack.sp  current-reused pair of npn13G2 stages
+* ==============================================================================
+* Q1 and Q2 carry the same 5.5 mA. X is the AC ground between them (Cbyp),
+* so Q1's collector sees Lc1 and Q2 sees Le2, both returned to X outside.
+
+.subckt stack VSS VB2 B1 E1 C1 X CP B2 E2 C2 PK
+
+* ------------------------------------------------------------------------------
+* Lower device Q1
+* ------------------------------------------------------------------------------
+* six repeated Nx=9 instances, 54 emitters at 0.10 mA each
+xq1a C1 B1 E1 VSS npn13G2 Nx=9
+xq1b C1 B1 E1 VSS npn13G2 Nx=9
+xq1c C1 B1 E1 VSS npn13G2 Nx=9
+xq1d C1 B1 E1 VSS npn13G2 Nx=9
+xq1e C1 B1 E1 VSS npn13G2 Nx=9
+xq1f C1 B1 E1 VSS npn13G2 Nx=9
+
+* last ladder resonator
+xcbe B1 E1 cap_cmim w=16.26u l=16.26u
+
+* ------------------------------------------------------------------------------
+* Node X and the coupling into Q2
+* ------------------------------------------------------------------------------
+* 10 pF AC ground, 5 ohm at 3.1 GHz
+xcbypa X VSS cap_cmim w=57.68u l=57.68u
+xcbypb X VSS cap_cmim w=57.68u l=57.68u
+
+* series coupling with Ls2 and Q2's input
+xccpl C1 CP cap_cmim w=36.99u l=36.99u
+
+* VB2 feed, high against Q2's input
+xrb2 VB2 B2 VSS rppd w=1u l=7.5u
+
+* ------------------------------------------------------------------------------
+* Upper device Q2
+* ------------------------------------------------------------------------------
+* six repeated Nx=9 instances, the same density as Q1
+xq2a C2 B2 E2 VSS npn13G2 Nx=9
+xq2b C2 B2 E2 VSS npn13G2 Nx=9
+xq2c C2 B2 E2 VSS npn13G2 Nx=9
+xq2d C2 B2 E2 VSS npn13G2 Nx=9
+xq2e C2 B2 E2 VSS npn13G2 Nx=9
+xq2f C2 B2 E2 VSS npn13G2 Nx=9
+
+* shunt-peak resistor, 8.9 ohm, comparable to Q3's input
+xrpk C2 PK VSS rppd w=24u l=0.55u
+
+.ends stack
