@@ -5,8 +5,9 @@
 * Supply power is the code sweep's code 8 window: 20 ns, 120 whole periods of
 * 6 GHz, bench supply current with IREF. Then the whole circuit starts again
 * from zero: supply and IREF ramp over 100 ns, the pins take the trimmed code
-* at 150 ns, a -40 dBm tone starts at 400 ns and the gain is read over the
-* last 2 ns.
+* at 150 ns, a -40 dBm tone starts at 300 ns and the gain is read over the
+* last 2 ns. A 10 ps step keeps the run near a minute; against 2.6 ps it
+* reads the gain about 0.1 dB low at tt.
 
 .include $ROOT/circuit/lna.sp
 .include $ROOT/circuit/match.sp
@@ -14,7 +15,7 @@
 .include $ROOT/models/pad.sp
 .include $ROOT/benches/fixture.sp
 
-vtone   source  0       dc 0 sin(0 0 6e9 400n)
+vtone   source  0       dc 0 sin(0 0 6e9 300n)
 rsource source  rfin    50
 rload   rfout   0       50
 
@@ -35,16 +36,16 @@ alter @vtrim0[pwl] = [ 0 0 150n 0 150.1n $&level0 ]
 alter @vtrim1[pwl] = [ 0 0 150n 0 150.1n $&level1 ]
 alter @vtrim2[pwl] = [ 0 0 150n 0 150.1n $&level2 ]
 alter @vtrim3[pwl] = [ 0 0 150n 0 150.1n $&level3 ]
-alter @vtone[sin] = [ 0 6.3246m 6e9 400n ]
+alter @vtone[sin] = [ 0 6.3246m 6e9 300n ]
 
 save v(rfout) i(vcore)
-tran 2.6p 410n 0 50p
+tran 2.6p 310n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(rfout)
 
 * start-up: settled core current against the sweep's at the same code
-meas tran startup_current avg i(vcore) from=390n to=400n
+meas tran startup_current avg i(vcore) from=290n to=300n
 let startup_current_ma = startup_current*1e3
 let startup_error_pct = 100*(startup_current - $current_trimmed)/$current_trimmed
 print startup_current_ma startup_error_pct

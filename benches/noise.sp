@@ -24,7 +24,8 @@ set num_threads=1
 * Noise over the band, every device's part at each point
 * ------------------------------------------------------------------------------
 noise v(rfout) vsource lin 76 3.1e9 10.6e9 1
-setplot noise1
+* the spectral plot, just before the integrated one
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum onoise_spectrum

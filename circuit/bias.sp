@@ -111,17 +111,25 @@ xcap1c     VB1 VSS               cap_cmim      w=75u l=75u                   ; l
 * ------------------------------------------------------------------------------
 * VB2, divider for Q2
 * ------------------------------------------------------------------------------
-* VB2/VDD = 0.875 = 7/8, from seven bottom segments equal to the top one, so
-* that the head resistance and the sheet corner cancel. Retune the ratio with
-* the top segment's length (8.49u is 2.25k, each 0.1u about 26 ohm).
+* VB2/VDD = 14/15, from fourteen bottom segments equal to the top one, so
+* that the head resistance and the sheet corner cancel. It puts X near 0.7 V
+* at slow_cold, where Q1's base-collector junction sets the floor. Retune the
+* ratio with the top segment's length (8.49u is 2.25k, each 0.1u about 26 ohm).
 xtop       VDD VB2 VSS           rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
-xbottom1   VB2 bottom1 VSS       rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
-xbottom2   bottom1 bottom2 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
-xbottom3   bottom2 bottom3 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
-xbottom4   bottom3 bottom4 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
-xbottom5   bottom4 bottom5 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
-xbottom6   bottom5 bottom6 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
-xbottom7   bottom6 VSS VSS       rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom1  VB2 bottom1 VSS       rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom2  bottom1 bottom2 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom3  bottom2 bottom3 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom4  bottom3 bottom4 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom5  bottom4 bottom5 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom6  bottom5 bottom6 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom7  bottom6 bottom7 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom8  bottom7 bottom8 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom9  bottom8 bottom9 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom10 bottom9 bottom10 VSS  rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom11 bottom10 bottom11 VSS rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom12 bottom11 bottom12 VSS rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom13 bottom12 bottom13 VSS rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xbottom14 bottom13 VSS VSS      rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
 xcap2      VB2 VSS               cap_cmim      w=58u l=58u                   ; 5 pF
 
 * ------------------------------------------------------------------------------

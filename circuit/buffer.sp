@@ -2,7 +2,7 @@
 * buffer.sp  common-base output current buffer
 * ==============================================================================
 * Q3's emitter takes Q2's collector current through Cc3. Lc3 returns to
-* VC3F, which sits about 0.6 V below VDD so that Q3 stays under 1.3 V at
+* VC3F, which sits about 0.46 V below VDD so that Q3 stays under 1.3 V at
 * 1.89 V and still has VBE - 0.3 V at slow_cold.
 
 .subckt buffer VDD VSS IN VB3 C3 VC3F RFOUT
@@ -28,8 +28,8 @@ xq3c C3 VB3 E3 VSS npn13G2 Nx=8
 * ------------------------------------------------------------------------------
 * Collector feed and output
 * ------------------------------------------------------------------------------
-* 125 ohm, 0.6 V at 4.8 mA
-xrfeed VDD VC3F VSS rppd w=8u l=3.6u
+* 95 ohm, 0.46 V at 4.8 mA, keeps Q3 off saturation at slow_cold
+xrfeed VDD VC3F VSS rppd w=8u l=2.65u
 
 * 20 pF VC3F decoupling
 xcvc3a VC3F VSS cap_cmim w=57.68u l=57.68u
