@@ -6,7 +6,7 @@ CONFIG  := signoff/pufstacklna.toml
 BENCHES := sparam noise stability compression vce function trim
 PYTHON  ?= python3
 
-.PHONY: all tables test pytest signoff pending clean
+.PHONY: all tables plots test pytest signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Typical-corner benches and their table
@@ -26,6 +26,13 @@ all:
 tables:
 	$(PYTHON) tables/make_tables.py
 	git diff --exit-code -- tables/*.csv
+
+# ------------------------------------------------------------------------------
+# Curves at the typical corner
+# ------------------------------------------------------------------------------
+plots:
+	signoff sim $(CONFIG) sparam noise --corner tt -j 2 --out build/plots
+	$(PYTHON) doc/plot_curves.py
 
 # ------------------------------------------------------------------------------
 # What CI runs

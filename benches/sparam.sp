@@ -47,5 +47,12 @@ let s21_3p1_db  = s21_db[0]
 let s21_6_db    = s21_db[29]
 let s21_10p6_db = s21_db[75]
 print s21_min_db s21_max_db s11_max_db s21_3p1_db s21_6_db s21_10p6_db
+
+* curves for the plots
+let s21_curve_db = real(s21_db)
+let s11_curve_db = real(s11_db)
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.dat s21_curve_db s11_curve_db
 .endc
 .end

@@ -20,7 +20,9 @@ xre3 E3 VSS VSS rppd w=4u l=0.69u
 * ------------------------------------------------------------------------------
 * Device Q3
 * ------------------------------------------------------------------------------
-* three repeated Nx=8 instances, 24 emitters at 0.2 mA each
+* Three repeated Nx=8 instances, 24 emitters at 0.2 mA each: fT 154 GHz at
+* 27 C and VCE 1.0 V (tables/hbt_ft.csv), so the common-base stage loses
+* little current to its base up to 10.6 GHz.
 xq3a C3 VB3 E3 VSS npn13G2 Nx=8
 xq3b C3 VB3 E3 VSS npn13G2 Nx=8
 xq3c C3 VB3 E3 VSS npn13G2 Nx=8

@@ -9,7 +9,10 @@
 * ------------------------------------------------------------------------------
 * Lower device Q1
 * ------------------------------------------------------------------------------
-* six repeated Nx=9 instances, 54 emitters at 0.10 mA each
+* Six repeated Nx=9 instances, 54 emitters at 0.10 mA each. At 0.10 mA per
+* emitter and VCE 1.0 V, tables/hbt_noise.csv puts NFmin at its floor
+* (0.42 dB at 10.6 GHz, 27 C), tables/hbt_ft.csv gives fT of 95 GHz at 27 C
+* and VBE of 0.83 V at -20 C, and six draws hold Q1's mirror error to 4%.
 xq1a C1 B1 E1 VSS npn13G2 Nx=9
 xq1b C1 B1 E1 VSS npn13G2 Nx=9
 xq1c C1 B1 E1 VSS npn13G2 Nx=9
@@ -36,7 +39,7 @@ xrb2 VB2 B2 VSS rppd w=1u l=7.5u
 * ------------------------------------------------------------------------------
 * Upper device Q2
 * ------------------------------------------------------------------------------
-* six repeated Nx=9 instances, the same density as Q1
+* six repeated Nx=9 instances, Q1's table point
 xq2a C2 B2 E2 VSS npn13G2 Nx=9
 xq2b C2 B2 E2 VSS npn13G2 Nx=9
 xq2c C2 B2 E2 VSS npn13G2 Nx=9

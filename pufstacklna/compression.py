@@ -3,11 +3,10 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 
 from pufstacklna.tone import ToneError, gain_db, tone_amplitude
-from pufstacklna.wrdata import WrdataError, column, read_wrdata
+from pufstacklna.wrdata import WrdataError, column, in_run_folder, read_wrdata
 
 
 def gain_change_db(small_gain_db, large_gain_db):
@@ -47,10 +46,7 @@ def main(argv=None):
                         help="large-tone window, as --small")
     arguments = parser.parse_args(argv)
 
-    path = arguments.file
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not os.path.isabs(path):
-        path = os.path.join(folder, path)
+    path = in_run_folder(arguments.file)
 
     try:
         data = read_wrdata(path)

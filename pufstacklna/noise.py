@@ -9,7 +9,7 @@ import sys
 import numpy
 
 from pufstacklna.raw import RawError, read_raw
-from pufstacklna.wrdata import WrdataError, column, read_wrdata
+from pufstacklna.wrdata import WrdataError, column, in_run_folder, read_wrdata
 
 BOLTZMANN = 1.380649e-23    # J/K
 T0        = 290.0           # K, noise figure reference
@@ -184,11 +184,11 @@ def main(argv=None):
                   file=sys.stderr)
             return 2
         path = os.path.join(folder, "noise.dat")
-    elif folder and not os.path.isabs(path):
-        path = os.path.join(folder, path)
+    else:
+        path = in_run_folder(path)
     raw_path = arguments.contributions
-    if raw_path and folder and not os.path.isabs(raw_path):
-        raw_path = os.path.join(folder, raw_path)
+    if raw_path:
+        raw_path = in_run_folder(raw_path)
 
     try:
         frequency, figure = read_noise(path)

@@ -5,12 +5,11 @@
 import argparse
 import math
 import numbers
-import os
 import sys
 
 import numpy
 
-from pufstacklna.wrdata import WrdataError, column, read_wrdata
+from pufstacklna.wrdata import WrdataError, column, in_run_folder, read_wrdata
 
 POINTS_PER_PERIOD = 256
 
@@ -158,10 +157,7 @@ def main(argv=None):
                         default="both", help="which figures to print")
     arguments = parser.parse_args(argv)
 
-    path = arguments.file
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not os.path.isabs(path):
-        path = os.path.join(folder, path)
+    path = in_run_folder(arguments.file)
 
     try:
         data = read_wrdata(path)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 
 import numpy
 
@@ -83,3 +84,14 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def in_run_folder(path):
+    """`path` as given, or inside $SIGNOFF_DIR when relative and that is set.
+
+    Post scripts start in the project root and find their run's files so.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not os.path.isabs(path):
+        return os.path.join(folder, path)
+    return path
