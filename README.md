@@ -71,8 +71,8 @@ tt, schematic, trimmed code 9).
 
 ![S21, S11 and noise figure at tt](doc/curves_tt.png)
 
-The whole CI run took 148 s of wall time on 8 cores for `make test`, of
-which `signoff run` took 141 s.
+The whole CI run took 162 s of wall time on 8 cores for `make test`, of
+which `signoff run` took 155 s; the installs before it are not counted.
 
 ## 3. Commands
 
