@@ -1,8 +1,9 @@
 # ==============================================================================
-# noise_contributions.py  writes the noise_contributions*.raw test cases
+# noise_contributions.py  raw noise plots for the contribution tests
 # ==============================================================================
 # Q2 1 nV, buffer sqrt(3) nV (its source listed twice, as ngspice does) and
-# bias 0.1 nV per sqrt(Hz), at 6 and 10.6 GHz. Run from tests/cases.
+# bias 0.1 nV per sqrt(Hz), at 6 and 10.6 GHz. tests/test_raw.py writes the
+# files into its own temporary folder, so no raw file is kept.
 
 import math
 
@@ -33,17 +34,20 @@ def lines(flags="real"):
     return text
 
 
-def write(name, text):
-    with open(name, "w", encoding="ascii") as stream:
-        stream.write("\n".join(text) + "\n")
-
-
-good = lines()
-write("noise_contributions.raw", good)
-write("noise_contributions_short.raw", good[:-3])
-write("noise_contributions_garbled.raw",
-      [line.replace("1.7320508076e-09", "1.73x0508076e-09") for line in good])
-write("noise_contributions_complex.raw", lines("complex"))
-unbalanced = list(good)
-unbalanced[good.index(" 1\t1.0600000000e+10") + 1] = "\t5.0000000000e-09"
-write("noise_contributions_unbalanced.raw", unbalanced)
+def write_cases(folder):
+    """Write the good raw file and its four spoiled copies into `folder`."""
+    good = lines()
+    unbalanced = list(good)
+    unbalanced[good.index(" 1\t1.0600000000e+10") + 1] = "\t5.0000000000e-09"
+    cases = {
+        "noise_contributions.raw": good,
+        "noise_contributions_short.raw": good[:-3],
+        "noise_contributions_garbled.raw":
+            [line.replace("1.7320508076e-09", "1.73x0508076e-09")
+             for line in good],
+        "noise_contributions_complex.raw": lines("complex"),
+        "noise_contributions_unbalanced.raw": unbalanced,
+    }
+    for name, text in cases.items():
+        with open(folder / name, "w", encoding="ascii") as stream:
+            stream.write("\n".join(text) + "\n")
