@@ -6,7 +6,7 @@
 * 6 GHz, bench supply current with IREF. Then the whole circuit starts again
 * from zero: supply and IREF ramp over 100 ns, the pins take the trimmed code
 * at 150 ns, a -40 dBm tone starts at 300 ns and the gain is read over the
-* last 2 ns. A 10 ps step keeps the run near a minute; against 2.6 ps it
+* last 2 ns. A 10 ps step keeps the run under a minute; against 2.6 ps it
 * reads the gain about 0.1 dB low at tt.
 
 .include $ROOT/circuit/lna.sp

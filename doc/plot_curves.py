@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 
 from pufstacklna.noise import read_noise
-from pufstacklna.wrdata import WrdataError, column, read_wrdata
+from pufstacklna.wrdata import column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "plots" / "spec"
@@ -28,7 +28,8 @@ def main():
         s11 = column(sparam, "s11_curve_db", "sparam.dat")
         noise_frequency, noise_figure = read_noise(RUNS / "noise" / "tt" /
                                                    "noise.dat")
-    except (WrdataError, ValueError) as failure:
+    # NoiseError and WrdataError are both ValueError
+    except ValueError as failure:
         print(f"plot_curves: {failure}", file=sys.stderr)
         return 1
 

@@ -96,11 +96,7 @@ def worst_in_band(frequency, figure, f_low=BAND_LOW, f_high=BAND_HIGH,
 
 def nf_at(frequency, figure, spot):
     """Noise figure at the point nearest `spot`, which must lie within 5%."""
-    nearest = int(numpy.argmin(numpy.abs(frequency - spot)))
-    if abs(frequency[nearest] - spot) > SPOT_TOLERANCE * spot:
-        raise NoiseError(f"no point near {spot:g} Hz (nearest "
-                         f"{frequency[nearest]:g} Hz)")
-    return float(figure[nearest])
+    return float(figure[nf_point(frequency, spot)])
 
 
 # ------------------------------------------------------------------------------
@@ -146,6 +142,7 @@ def group_shares(raw, frequency, groups=GROUPS):
 
 
 def nf_point(frequency, spot):
+    """Index of the point nearest `spot`, which must lie within 5%."""
     nearest = int(numpy.argmin(numpy.abs(frequency - spot)))
     if abs(frequency[nearest] - spot) > SPOT_TOLERANCE * spot:
         raise NoiseError(f"no point near {spot:g} Hz (nearest "
@@ -176,16 +173,11 @@ def main(argv=None):
                              "10.6 GHz")
     arguments = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    path = arguments.path
-    if path is None:
-        if not folder:
-            print("noise: no file given and SIGNOFF_DIR is not set",
-                  file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "noise.dat")
-    else:
-        path = in_run_folder(path)
+    if arguments.path is None and not os.environ.get("SIGNOFF_DIR"):
+        print("noise: no file given and SIGNOFF_DIR is not set",
+              file=sys.stderr)
+        return 2
+    path = in_run_folder(arguments.path or "noise.dat")
     raw_path = arguments.contributions
     if raw_path:
         raw_path = in_run_folder(raw_path)
