@@ -4,14 +4,24 @@
 
 CONFIG  := signoff/pufstacklna.toml
 BENCHES := sparam noise stability compression vce function trim
-PYTHON  ?= python3
 
-.PHONY: all tables plots test pytest signoff pending clean
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# Every target runs in a virtual environment of its own under build/, so a
+# fresh clone needs nothing installed by hand beyond the machine's tools.
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+PACKAGES := numpy pytest matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all tables plots test pytest signoff pending clean venv
 
 # ------------------------------------------------------------------------------
 # Typical-corner benches and their table
 # ------------------------------------------------------------------------------
-all:
+all: venv
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -19,18 +29,26 @@ all:
 	  cat build/signoff/pufstacklna.sim.$$bench/spec/table.md; echo; \
 	done
 
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir $(PACKAGES)
+	$(PYTHON) -m pip install -q --no-cache-dir -e .
+	touch $@
+
 # ------------------------------------------------------------------------------
 # Device tables
 # ------------------------------------------------------------------------------
 # The CSV files are committed; a rebuild that changes them fails.
-tables:
+tables: venv
 	$(PYTHON) tables/make_tables.py
 	git diff --exit-code -- tables/*.csv
 
 # ------------------------------------------------------------------------------
 # Curves at the typical corner
 # ------------------------------------------------------------------------------
-plots:
+plots: venv
 	signoff sim $(CONFIG) sparam noise --corner tt -j 2 --out build/plots
 	$(PYTHON) doc/plot_curves.py
 
@@ -39,10 +57,10 @@ plots:
 # ------------------------------------------------------------------------------
 test: tables pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	signoff run $(CONFIG)
 
 pending:

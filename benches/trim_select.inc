@@ -2,7 +2,8 @@
 * trim_select.inc  trimmed code on the pins, by the product procedure
 * ==============================================================================
 * A control fragment after code_sweep.inc. pufstacklna.trim picks the code
-* from readings.txt and hands it over as a raw file. The trim sources then
+* from readings.txt and hands it over as a raw file. ngspice runs in the
+* bench's own folder, so the package is found from the project root. The trim sources then
 * hold that code, and the supply and IREF their full values, both as DC and
 * as flat PWL, so that a later transient starts settled. A rejected reading
 * stops the run.
@@ -10,7 +11,7 @@
 let current_code8_ma = current8*1e3
 print current_code8_ma
 
-shell python3 -m pufstacklna.trim readings.txt --raw code.raw
+shell PYTHONPATH=$ROOT python3 -m pufstacklna.trim readings.txt --raw code.raw
 load code.raw
 let trim_code = code
 let sweep = tran1.sweep
