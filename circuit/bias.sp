@@ -95,8 +95,8 @@ xswitch3h  sum TRIM3 trim3h VSS  sg13_hv_nmos  w=1u l=0.5u ng=1              ; s
 * ------------------------------------------------------------------------------
 * PMOS fingers are 6u x 2u and carry 4 uA each at code 8 (48 uA over 12).
 xsum       sum sum VDD VDD       sg13_hv_pmos  w=72u l=2u ng=12              ; 12 fingers, gm/ID 6.2 /V
-xsource1   VB1 sum VDD VDD       sg13_hv_pmos  w=306u l=2u ng=51             ; 51 fingers for 204 uA
-xsource3   VB3 sum VDD VDD       sg13_hv_pmos  w=300u l=2u ng=50             ; 50 fingers for 200 uA, Vdsat 0.23 V
+xsource1   VB1 sum VDD VDD       sg13_hv_pmos  w=324u l=2u ng=54             ; 54 fingers for 216 uA
+xsource3   VB3 sum VDD VDD       sg13_hv_pmos  w=318u l=2u ng=53             ; 53 fingers for 212 uA, Vdsat 0.23 V
 
 * ------------------------------------------------------------------------------
 * VB1, reference for Q1
