@@ -13,6 +13,15 @@ CODES = range(16)
 # core current target at every corner, VDD pin, IREF excluded
 TARGET_A = 10.9e-3
 
+# the specification's trim accuracy
+REACH_PCT = 5.0
+
+# The DAC holds 17 fixed units and a binary set of 15, so the current at a
+# code c is close to a step times (17 + c); the branches that do not scale
+# add under one step. Readings whose lowest code stands outside this many
+# steps cannot come from this DAC.
+FIXED_STEPS_RANGE = (12.0, 25.0)
+
 
 class TrimError(ValueError):
     """A reading, a target or a readings file that the trim cannot use."""
@@ -101,11 +110,50 @@ def check_readings(readings, codes=CODES):
     return checked
 
 
+def check_rising(checked):
+    """Fail unless the current rises with every measured code."""
+    codes = sorted(checked)
+    for lower, upper in zip(codes, codes[1:]):
+        if not checked[upper] > checked[lower]:
+            raise TrimError(f"readings do not rise with the code: code "
+                            f"{upper} reads {checked[upper]:.6g} A, code "
+                            f"{lower} {checked[lower]:.6g} A")
+
+
+def fixed_steps(checked):
+    """Current at the lowest measured code, in mean steps, less that code.
+
+    For this DAC it is near its 17 fixed units. It needs two codes.
+    """
+    codes = sorted(checked)
+    if len(codes) < 2:
+        raise TrimError("one reading cannot show the DAC's step")
+    low, high = codes[0], codes[-1]
+    step = (checked[high] - checked[low]) / (high - low)
+    if not step > 0.0:
+        raise TrimError(f"readings do not rise from code {low} to {high}")
+    return checked[low] / step - low
+
+
+def check_dac(checked):
+    """Fail unless the readings rise and their step fits this DAC."""
+    check_rising(checked)
+    steps = fixed_steps(checked)
+    low, high = FIXED_STEPS_RANGE
+    if not low <= steps <= high:
+        codes = sorted(checked)
+        raise TrimError(f"readings cannot come from this DAC: code "
+                        f"{codes[0]} reads {steps + codes[0]:.3g} times the "
+                        f"mean step from code {codes[0]} to {codes[-1]}, "
+                        f"where {low:g} to {high:g} plus the code fit its 17 "
+                        f"fixed units")
+
+
 # ------------------------------------------------------------------------------
 # Procedure
 # ------------------------------------------------------------------------------
 
-def choose_code(readings, target, codes=CODES):
+def choose_code(readings, target, codes=CODES, reach_pct=REACH_PCT):
     """Return the code whose supply current is nearest the target.
 
     `readings` holds (code, current in A) pairs or maps code to current,
@@ -114,10 +162,20 @@ def choose_code(readings, target, codes=CODES):
     lower code wins, because it draws less power. Any missing, duplicated,
     non-finite, zero, negative or unparsable reading, a code outside 0 to 15
     or a target that is not a finite positive current raises TrimError.
+    So do readings that do not rise with the code or whose step does not fit
+    the DAC, and a target that no code reaches within `reach_pct` percent:
+    a part that cannot be trimmed is never given a code.
     """
     target = _check_target(target)
     checked = check_readings(readings, codes)
-    return min(checked, key=lambda code: (abs(checked[code] - target), code))
+    check_dac(checked)
+    code = min(checked, key=lambda code: (abs(checked[code] - target), code))
+    error = 100.0 * (checked[code] - target) / target
+    if not abs(error) <= reach_pct:
+        raise TrimError(f"no code reaches the target {target:.6g} A within "
+                        f"{reach_pct:g}%: the nearest, code {code}, reads "
+                        f"{checked[code]:.6g} A ({error:+.3g}%)")
+    return code
 
 
 def current_error_pct(readings, code, target, codes=CODES):
@@ -210,7 +268,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pufstacklna.trim",
         description="Pick the trim code whose supply current is nearest "
-                    "the target. Exits 2 on any bad reading.")
+                    "the target. Exits 2 on any bad reading and on a part "
+                    "that cannot be trimmed.")
     parser.add_argument("readings", help="file of CODE CURRENT lines, in A")
     parser.add_argument("--target", type=float, default=TARGET_A,
                         help="target supply current in A (default %(default)g)")

@@ -9,7 +9,8 @@ import subprocess
 import pytest
 
 from pufstacklna.trim import (TrimError, choose_code, current_error_pct,
-                              parse_readings, read_readings, write_code_raw)
+                              fixed_steps, parse_readings, read_readings,
+                              write_code_raw)
 
 TARGET = 10.9e-3
 
@@ -38,9 +39,9 @@ def test_nearest_code_below_target():
 
 def test_factor_two_moves_the_code():
     doubled = [(code, 2.0 * current) for code, current in RISING]
-    assert choose_code(RISING, 2.0 * TARGET) == 15
-    assert choose_code(doubled, TARGET) == 0
     assert choose_code(doubled, 2.0 * TARGET) == 10
+    assert choose_code(RISING, 1.22 * TARGET) == 15
+    assert choose_code(doubled, 1.5 * TARGET) == 2
 
 
 def test_file_known_answer(cases):
@@ -52,9 +53,9 @@ def test_file_known_answer(cases):
 
 def test_tie_goes_to_lower_code():
     # Binary fractions, so both distances are exactly equal.
-    readings = [(3, 10 / 1024), (4, 12 / 1024)]
-    assert choose_code(readings, 11 / 1024, codes=[3, 4]) == 3
-    assert choose_code(readings[::-1], 11 / 1024, codes=[4, 3]) == 3
+    readings = [(2, 31 / 2048), (3, 33 / 2048)]
+    assert choose_code(readings, 32 / 2048, codes=[2, 3]) == 2
+    assert choose_code(readings[::-1], 32 / 2048, codes=[3, 2]) == 2
 
 
 def test_subset_of_codes():
@@ -78,11 +79,11 @@ def test_result_does_not_depend_on_order(cases):
 
 
 def test_two_unequal_readings_both_orders():
-    readings = [(2, 9.0e-3), (5, 11.0e-3)]
-    assert choose_code(readings, TARGET, codes=[2, 5]) == 5
-    assert choose_code(readings[::-1], TARGET, codes=[5, 2]) == 5
-    assert choose_code(readings, 9.5e-3, codes=[2, 5]) == 2
-    assert choose_code(readings[::-1], 9.5e-3, codes=[2, 5]) == 2
+    readings = [(8, 10.6e-3), (9, 11.05e-3)]
+    assert choose_code(readings, TARGET, codes=[8, 9]) == 9
+    assert choose_code(readings[::-1], TARGET, codes=[9, 8]) == 9
+    assert choose_code(readings, 10.7e-3, codes=[8, 9]) == 8
+    assert choose_code(readings[::-1], 10.7e-3, codes=[8, 9]) == 8
 
 
 # ------------------------------------------------------------------------------
@@ -160,6 +161,104 @@ def test_trim_error_is_a_value_error():
 
 
 # ------------------------------------------------------------------------------
+# Parts that cannot be trimmed
+# ------------------------------------------------------------------------------
+
+def linear_dac(step, fixed=17.0):
+    return [(code, step * (fixed + code)) for code in range(16)]
+
+
+def test_fixed_steps_known_answer():
+    assert fixed_steps(dict(linear_dac(0.4e-3))) == pytest.approx(17.0)
+    assert fixed_steps(dict(linear_dac(0.4e-3, fixed=8.5))) == \
+        pytest.approx(8.5)
+    assert fixed_steps(dict(RISING)) == pytest.approx(18.728, abs=1e-3)
+
+
+@pytest.mark.parametrize("target, words", [
+    (1.3 * TARGET, r"nearest, code 15, reads 0.0133.* A \(-5.8%\)"),
+    (0.64 * TARGET, r"nearest, code 0, reads 0.0074.* A \(\+6.25%\)"),
+    (2.0 * TARGET, r"nearest, code 15, .*\(-38.8%\)"),
+])
+def test_target_out_of_reach(target, words):
+    with pytest.raises(TrimError, match="no code reaches the target"):
+        choose_code(RISING, target)
+    with pytest.raises(TrimError, match=words):
+        choose_code(RISING, target)
+
+
+def test_reach_just_inside_and_outside():
+    # code 15 reads 1.2247 times the target
+    top = RISING[15][1]
+    assert choose_code(RISING, top / 0.951) == 15
+    with pytest.raises(TrimError, match="within 5%"):
+        choose_code(RISING, top / 0.949)
+
+
+def test_low_part_fails():
+    # a plausible DAC whose code 15 reads 10% under the target
+    with pytest.raises(TrimError, match=r"code 15, reads 0.00981 A \(-10%\)"):
+        choose_code(linear_dac(0.9 * TARGET / 32), TARGET)
+
+
+def test_flat_readings_fail():
+    flat = [(code, 62e-6) for code in range(16)]
+    with pytest.raises(TrimError, match="do not rise with the code: code 1 "):
+        choose_code(flat, TARGET)
+
+
+def test_stale_reading_fails():
+    stale = [(code, RISING[8][1] if code == 9 else current)
+             for code, current in RISING]
+    with pytest.raises(TrimError, match="code 9 reads 0.0101438 A, code 8 "
+                                        "0.0101438 A"):
+        choose_code(stale, TARGET)
+
+
+def test_swapped_bits_fail():
+    # TRIM2 and TRIM3 wired to each other's units
+    def swapped(code):
+        return (code & 0b0011) | ((code & 0b0100) << 1) | ((code & 0b1000) >> 1)
+    readings = [(code, 0.4e-3 * (17 + swapped(code))) for code in range(16)]
+    with pytest.raises(TrimError, match="do not rise with the code: code 8 "):
+        choose_code(readings, TARGET)
+
+
+def test_falling_readings_fail_in_either_order():
+    falling = [(code, 0.4e-3 * (32 - code)) for code in range(16)]
+    with pytest.raises(TrimError, match="do not rise"):
+        choose_code(falling, TARGET)
+    with pytest.raises(TrimError, match="do not rise"):
+        choose_code(falling[::-1], TARGET)
+
+
+@pytest.mark.parametrize("fixed, accepted", [
+    (11.9, False), (12.1, True), (24.9, True), (25.1, False)])
+def test_dac_fit_just_inside_and_outside(fixed, accepted):
+    # the target sits on code 8, so only the DAC's fit decides
+    readings = linear_dac(TARGET / (fixed + 8), fixed)
+    if accepted:
+        assert choose_code(readings, TARGET) == 8
+    else:
+        with pytest.raises(TrimError, match="cannot come from this DAC"):
+            choose_code(readings, TARGET)
+
+
+def test_steep_and_shallow_readings_fail():
+    steep = [(code, 0.3 * TARGET * 1.12**code) for code in range(16)]
+    shallow = [(code, TARGET * (1 + 0.003 * (code - 8)))
+               for code in range(16)]
+    for readings in (steep, shallow):
+        with pytest.raises(TrimError, match="cannot come from this DAC"):
+            choose_code(readings, TARGET)
+
+
+def test_one_reading_cannot_be_trimmed():
+    with pytest.raises(TrimError, match="one reading"):
+        choose_code([(8, TARGET)], TARGET, codes=[8])
+
+
+# ------------------------------------------------------------------------------
 # Readings files
 # ------------------------------------------------------------------------------
 
@@ -224,6 +323,22 @@ def test_command_line_bad_file(run_module, cases, name):
     assert result.returncode == 2
     assert result.stdout == ""
     assert result.stderr.startswith("trim: ")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("trim_flat.txt", "do not rise with the code"),
+    ("trim_stale.txt", "do not rise with the code: code 9"),
+    ("trim_milliamps.txt", "no code reaches the target"),
+])
+def test_command_line_refuses_a_part(run_module, cases, tmp_path, name,
+                                     words):
+    raw = tmp_path / "code.raw"
+    result = run_module("pufstacklna.trim", str(cases / name),
+                        "--target", "10.9e-3", "--raw", str(raw))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert words in result.stderr
+    assert not raw.exists()
 
 
 def test_command_line_missing_file(run_module, tmp_path):
