@@ -12,7 +12,7 @@ BENCHES := sparam noise stability compression vce function trim
 # fresh clone needs nothing installed by hand beyond the machine's tools.
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
-PACKAGES := numpy pytest matplotlib
+PACKAGES := numpy pytest matplotlib klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
