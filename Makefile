@@ -2,8 +2,9 @@
 # Makefile  benches, tables, tests and sign-off of pufstacklna
 # ==============================================================================
 
-CONFIG  := signoff/pufstacklna.toml
-BENCHES := sparam noise stability compression vce function trim
+CONFIG    := signoff/pufstacklna.toml
+BENCHES   := sparam noise stability compression vce function trim
+CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_cold_slow_passives,slow_hot_fast_passives
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -16,7 +17,7 @@ PACKAGES := numpy pytest matplotlib klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all tables plots test pytest signoff pending clean venv
+.PHONY: all tables plots crossings test pytest signoff pending clean venv
 
 # ------------------------------------------------------------------------------
 # Typical-corner benches and their table
@@ -51,6 +52,15 @@ tables: venv
 plots: venv
 	signoff sim $(CONFIG) sparam noise --corner tt -j 2 --out build/plots
 	$(PYTHON) doc/plot_curves.py
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+# Every bench once, nominal, at the corners of crossings/crossings.toml.
+crossings: venv
+	signoff sim crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
 
 # ------------------------------------------------------------------------------
 # What CI runs
