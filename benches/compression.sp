@@ -13,10 +13,11 @@
 .include $ROOT/benches/fixture.sp
 
 * EMF peak for available power P into 50 ohm: sqrt(8 x 50 x P)
-vsmall  source  0       dc 0 sin(0 0 6e9 0)
-vlarge  source2 source  dc 0 sin(0 0 6e9 3n)
-rsource source2 rfin    50
-rload   rfout   0       50
+vsmall  source  0           dc 0 sin(0 0 6e9 0)
+vlarge  source2 source      dc 0 sin(0 0 6e9 3n)
+rsource source2 rfin        50
+* the load returns on the chip side
+rload   rfout   chip_ground 50
 
 .control
 set num_threads=1

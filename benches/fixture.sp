@@ -2,8 +2,8 @@
 * fixture.sp  bench sources and loads around the top cell
 * ==============================================================================
 * Every bench drives the top cell through these parts. The trim sources carry
-* the code search of trim_search.inc as PWL; DC analyses use their dc values,
-* which that search sets.
+* the code sweep of code_sweep.inc as PWL; DC analyses use their dc values,
+* which trim_select.inc sets.
 
 * ------------------------------------------------------------------------------
 * Supply through the bond wire
@@ -42,7 +42,16 @@ rtrim2  tdrive2 trim2   1k
 rtrim3  tdrive3 trim3   1k
 
 * ------------------------------------------------------------------------------
+* Ground return through the chip's ground bonds
+* ------------------------------------------------------------------------------
+* The IP's VSS is chip_ground. The input source, the supply and IREF return
+* on the bench side (node 0); the pad and the 50 ohm load, which stands in
+* for the on-chip mixer, return on the chip side.
+rground 0           ground_bond 0.1
+lground ground_bond chip_ground 0.1n
+
+* ------------------------------------------------------------------------------
 * Device and antenna pad
 * ------------------------------------------------------------------------------
-xlna    rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
-xpad    rfin 0 pad
+xlna    rfin rfout vdd_pin chip_ground iref trim0 trim1 trim2 trim3 lna
+xpad    rfin chip_ground pad

@@ -11,9 +11,10 @@
 .include $ROOT/models/pad.sp
 .include $ROOT/benches/fixture.sp
 
-vsource source 0     dc 0 ac 1
-rsource source rfin  50 noisy=0
-rload   rfout  0     50 noisy=0
+vsource source 0           dc 0 ac 1
+rsource source rfin        50 noisy=0
+* the load returns on the chip side
+rload   rfout  chip_ground 50 noisy=0
 
 .control
 set num_threads=1

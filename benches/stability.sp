@@ -9,8 +9,9 @@
 .include $ROOT/models/pad.sp
 .include $ROOT/benches/fixture.sp
 
-vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50
-vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+* the RF output port returns on the chip side
+vport1 rfin  0           dc 0 ac 1 portnum 1 z0 50
+vport2 rfout chip_ground dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1

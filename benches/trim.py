@@ -70,9 +70,9 @@ def write_deck(folder, header, netlist, vdd, corner):
     lines += [f".include {ROOT / name}" for name in PROJECT_FILES]
     lines += [
         "",
-        "* 50 ohm ports",
-        "rsource  rfin   0  50",
-        "rload    rfout  0  50",
+        "* 50 ohm ports, the load on the chip side of the ground return",
+        "rsource  rfin   0            50",
+        "rload    rfout  chip_ground  50",
         "",
         ".option method=gear reltol=1e-4",
         "",

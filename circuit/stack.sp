@@ -12,7 +12,9 @@
 * Six repeated Nx=9 instances, 54 emitters at 0.10 mA each. At 0.10 mA per
 * emitter and VCE 1.0 V, tables/hbt_noise.csv puts NFmin at its floor
 * (0.42 dB at 10.6 GHz, 27 C), tables/hbt_ft.csv gives fT of 95 GHz at 27 C
-* and VBE of 0.83 V at -20 C, and six draws hold Q1's mirror error to 4%.
+* and VBE of 0.83 V at -20 C. Q1's mirror error is about 8% sigma: each
+* instance draws its own 10% area error, so six instances against the two
+* reference diodes give 10%/sqrt(6) and 10%/sqrt(2) in quadrature.
 xq1a C1 B1 E1 VSS npn13G2 Nx=9
 xq1b C1 B1 E1 VSS npn13G2 Nx=9
 xq1c C1 B1 E1 VSS npn13G2 Nx=9
@@ -20,8 +22,8 @@ xq1d C1 B1 E1 VSS npn13G2 Nx=9
 xq1e C1 B1 E1 VSS npn13G2 Nx=9
 xq1f C1 B1 E1 VSS npn13G2 Nx=9
 
-* last ladder resonator
-xcbe B1 E1 cap_cmim w=16.26u l=16.26u
+* last ladder resonator, 0.35 pF; kept small, since it lowers Q1's fT
+xcbe B1 E1 cap_cmim w=15.24u l=15.24u
 
 * ------------------------------------------------------------------------------
 * Node X and the coupling into Q2
