@@ -4,13 +4,13 @@
 * Every coil terminal is a port; the coils stay outside the drawn core.
 
 .subckt lna_core VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 B1 E1 C1 X CP B2
-+ E2 PK C3 VC3F RFOUT
++ E2 PK C3 VC3F E3 E3FEED RFOUT
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 xstack  VSS VB2 B1 E1 C1 X CP B2 E2 C2 PK               stack
-xbuffer VDD VSS C2 VB3 C3 VC3F RFOUT                    buffer
+xbuffer VDD VSS C2 VB3 C3 VC3F E3 E3FEED FLOOR RFOUT    buffer
 xbias   VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 VB2 VB3 bias
 
 * ------------------------------------------------------------------------------
@@ -36,6 +36,8 @@ cwire_e2    E2    VSS 15f
 cwire_c2    C2    VSS 25f
 cwire_pk    PK    VSS 5f
 cwire_c3    C3    VSS 15f
+cwire_e3    E3    VSS 15f
+cwire_e3feed E3FEED VSS 5f
 cwire_rfout RFOUT VSS 10f
 cwire_vb1   VB1   VSS 5f
 cwire_vb3   VB3   VSS 5f
