@@ -17,9 +17,9 @@
 xcc3a IN E3 cap_cmim w=57.68u l=57.68u
 xcc3b IN E3 cap_cmim w=57.68u l=57.68u
 
-* 59.8 ohm; with Le3's 2.7 ohm the 62.5 ohm, 0.3 V at 4.8 mA, that VB3's
-* reference scales by 24
-xre3 E3FEED VSS VSS rppd w=4u l=0.652u
+* 59.6 ohm; with Le3's 2.7 ohm the 62.5 ohm, 0.3 V at 4.8 mA, that VB3's
+* reference scales by 24; its length stays on the 5 nm grid
+xre3 E3FEED VSS VSS rppd w=4u l=0.65u
 
 * ------------------------------------------------------------------------------
 * Device Q3
