@@ -29,26 +29,32 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 alter @vsmall[sin] = [ 0 6.3246m 6e9 0 ]
 alter @vlarge[sin] = [ 0 73.296m 6e9 3n ]
-save v(rfout) @q.xlna.xcore.xstack.xq1a.qnpn13g2[ic]
-+ @q.xlna.xcore.xstack.xq2a.qnpn13g2[ic] @q.xlna.xcore.xbuffer.xq3a.qnpn13g2[ic]
+* The extracted core keeps no device names, so each stage's current is read
+* at its coil: Q1's and Q2's emitters through Le and Le2, Q3's collector
+* through Lc3 and the output capacitor into the load.
+save v(rfout) @r.xlna.xle.rseries[i] @r.xlna.xle2.rseries[i]
++ @r.xlna.xlc3.rseries[i]
 tran 2.6p 20n 0 2.6p
 set wr_singlescale
 set wr_vecnames
 wrdata compression.dat v(rfout)
 
 * peak signal current of each stage against its bias, at -18 dBm
-meas tran q1_high max @q.xlna.xcore.xstack.xq1a.qnpn13g2[ic] from=15n to=20n
-meas tran q1_low  min @q.xlna.xcore.xstack.xq1a.qnpn13g2[ic] from=15n to=20n
-meas tran q1_bias avg @q.xlna.xcore.xstack.xq1a.qnpn13g2[ic] from=15n to=20n
-meas tran q2_high max @q.xlna.xcore.xstack.xq2a.qnpn13g2[ic] from=15n to=20n
-meas tran q2_low  min @q.xlna.xcore.xstack.xq2a.qnpn13g2[ic] from=15n to=20n
-meas tran q2_bias avg @q.xlna.xcore.xstack.xq2a.qnpn13g2[ic] from=15n to=20n
-meas tran q3_high max @q.xlna.xcore.xbuffer.xq3a.qnpn13g2[ic] from=15n to=20n
-meas tran q3_low  min @q.xlna.xcore.xbuffer.xq3a.qnpn13g2[ic] from=15n to=20n
-meas tran q3_bias avg @q.xlna.xcore.xbuffer.xq3a.qnpn13g2[ic] from=15n to=20n
-let q1_peak_share = (q1_high - q1_low)/(2*q1_bias)
-let q2_peak_share = (q2_high - q2_low)/(2*q2_bias)
-let q3_peak_share = (q3_high - q3_low)/(2*q3_bias)
+let q1_current = @r.xlna.xle.rseries[i]
+let q2_current = @r.xlna.xle2.rseries[i]
+let q3_current = -@r.xlna.xlc3.rseries[i] - v(rfout)/50
+meas tran q1_high max q1_current from=15n to=20n
+meas tran q1_low  min q1_current from=15n to=20n
+meas tran q1_bias avg q1_current from=15n to=20n
+meas tran q2_high max q2_current from=15n to=20n
+meas tran q2_low  min q2_current from=15n to=20n
+meas tran q2_bias avg q2_current from=15n to=20n
+meas tran q3_high max q3_current from=15n to=20n
+meas tran q3_low  min q3_current from=15n to=20n
+meas tran q3_bias avg q3_current from=15n to=20n
+let q1_peak_share = (q1_high - q1_low)/(2*abs(q1_bias))
+let q2_peak_share = (q2_high - q2_low)/(2*abs(q2_bias))
+let q3_peak_share = (q3_high - q3_low)/(2*abs(q3_bias))
 print q1_peak_share q2_peak_share q3_peak_share
 .endc
 .end

@@ -27,9 +27,22 @@ SPOT_TOLERANCE = 0.05
 
 SPOTS = (("nf_3p1_db", 3.1e9), ("nf_6_db", 6.0e9), ("nf_10p6_db", 10.6e9))
 
-# Blocks whose share of the output noise is reported, by instance path.
-GROUPS = (("q2", ".xstack.xq2"), ("bias", ".xbias."), ("buffer", ".xbuffer."))
+# Blocks whose share of the output noise is reported, by instance path in
+# the schematic. The buffer's share holds its two coils.
+GROUPS = (("q2", (".xstack.xq2",)),
+          ("bias", (".xbias.",)),
+          ("buffer", (".xbuffer.", ".xlna.xlc3.", ".xlna.xle3.")))
 CONTRIBUTION_FREQUENCY = 10.6e9
+
+# The extracted core is flat and its devices are numbered, so there each
+# device goes to a block by the core nets it touches, in this order.
+CORE_CELL    = "lna_core"
+BLOCK_CELLS  = ("stack", "buffer", "bias")
+BUFFER_NETS  = {"e3", "e3feed", "c3", "vc3f", "floor", "rfout"}
+Q2_NETS      = {"b2", "e2"}
+STACK_NETS   = {"b1", "e1", "c1", "x", "cp", "b2", "e2", "c2", "pk"}
+SUPPLY_NETS  = {"vdd", "vss"}
+BUFFER_COILS = (".xlna.xlc3.", ".xlna.xle3.")
 
 
 class NoiseError(ValueError):
@@ -127,18 +140,86 @@ def device_noise(raw):
 
 
 def group_shares(raw, frequency, groups=GROUPS):
-    """Share of the output noise power of each group at the nearest point."""
+    """Share of the output noise power of each group at the nearest point.
+
+    Each group is a name and the instance paths (one or more) whose devices
+    it holds.
+    """
     nearest = nf_point(raw["frequency"], frequency)
     devices = device_noise(raw)
     total = raw["onoise_spectrum"][nearest] ** 2
     shares = {}
-    for name, pattern in groups:
-        members = [device for device in devices if pattern in device]
+    for name, patterns in groups:
+        if isinstance(patterns, str):
+            patterns = (patterns,)
+        members = [device for device in devices
+                   if any(pattern in device for pattern in patterns)]
         if not members:
-            raise NoiseError(f"no device matches {pattern!r} for {name}")
+            raise NoiseError(f"no device matches "
+                             f"{' or '.join(map(repr, patterns))} for {name}")
         shares[name] = sum(devices[device][nearest] ** 2
                            for device in members) / total
     return shares
+
+
+def core_instances(text, cell=CORE_CELL):
+    """Instances of subcircuit `cell` in a netlist: (name, nets, model)."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    instances = []
+    inside = False
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            words = [field for field in fields[1:] if "=" not in field]
+            if len(words) < 2:
+                raise NoiseError(f"cannot read the instance line {line!r}")
+            instances.append((keyword, [net.lower() for net in words[:-1]],
+                              words[-1].lower()))
+    if not instances:
+        raise NoiseError(f"the netlist holds no instance of subcircuit "
+                         f"{cell}")
+    return instances
+
+
+def core_block(nets):
+    """Block of an extracted core device from the core nets it touches."""
+    touched = set(nets)
+    if touched & BUFFER_NETS or any(net.startswith("xbuffer_")
+                                    for net in nets):
+        return "buffer"
+    if Q2_NETS <= touched:
+        return "q2"
+    if touched & STACK_NETS or any(net.startswith("xstack_") for net in nets):
+        return "stack"
+    if touched - SUPPLY_NETS:
+        return "bias"
+    return "supply"
+
+
+def netlist_groups(text):
+    """Groups for the core in a netlist: by path for the schematic, whose
+    core holds the block subcircuits, and by nets for an extracted core."""
+    instances = core_instances(text)
+    if any(model in BLOCK_CELLS for _, _, model in instances):
+        return GROUPS
+    members = {"q2": [], "bias": [], "buffer": list(BUFFER_COILS)}
+    for name, nets, _ in instances:
+        block = core_block(nets)
+        if block in members:
+            members[block].append(f".xcore.{name}.")
+    return tuple((name, tuple(members[name]))
+                 for name, _ in GROUPS)
 
 
 def nf_point(frequency, spot):
@@ -171,6 +252,10 @@ def main(argv=None):
                         help="ASCII raw file of the same noise run; prints "
                              "the shares of Q2, the bias and the buffer at "
                              "10.6 GHz")
+    parser.add_argument("--netlist", metavar="SPICE",
+                        help="netlist holding the core, schematic or "
+                             "extracted, that sorts the devices into blocks "
+                             "(default: by schematic paths)")
     arguments = parser.parse_args(argv)
 
     if arguments.path is None and not os.environ.get("SIGNOFF_DIR"):
@@ -181,6 +266,9 @@ def main(argv=None):
     raw_path = arguments.contributions
     if raw_path:
         raw_path = in_run_folder(raw_path)
+    netlist_path = arguments.netlist
+    if netlist_path:
+        netlist_path = in_run_folder(netlist_path)
 
     try:
         frequency, figure = read_noise(path)
@@ -190,7 +278,15 @@ def main(argv=None):
         parts = []
         if raw_path:
             raw = read_raw(raw_path)
-            shares = group_shares(raw, CONTRIBUTION_FREQUENCY)
+            groups = GROUPS
+            if netlist_path:
+                try:
+                    with open(netlist_path, encoding="utf-8") as stream:
+                        groups = netlist_groups(stream.read())
+                except (OSError, UnicodeDecodeError) as error:
+                    raise NoiseError(f"{netlist_path}: cannot read "
+                                     f"({error})") from None
+            shares = group_shares(raw, CONTRIBUTION_FREQUENCY, groups)
             density = column(read_wrdata(path), "inoise_spectrum", path)
             inoise = density[nf_point(frequency, CONTRIBUTION_FREQUENCY)]
             for name, share in shares.items():
