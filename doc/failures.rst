@@ -60,3 +60,139 @@ collector, node X, sat at 0.61 V, and Q3's collector 0.7 V below VDD. VB2
 was raised from 7/8 to 14/15 of VDD and Q3's feed resistor lowered from
 125 to 95 ohm, which gave 0.24 V at slow_cold and kept VCE at 1.30 V or
 less at 1.89 V (vce bench, schematic).
+
+1.7 Q3 above 1.5 V with its bias low or absent
+----------------------------------------------
+
+Q3's collector feed was a 95 ohm rppd from VDD, so its drop followed Q3's
+current. At code 0, through power-up and with IREF absent, Q3's collector
+rose toward VDD: 1.496 V at code 0 with the -18 dBm tone, and 1.89 V for the
+first 80 ns of power-up and with no IREF, at fast_cold and 1.89 V. Two
+npn13G2 floor devices now share Q3's emitter resistor. Their base follows VDD
+less a VBE from an rppd divider that needs no IREF, so the feed keeps
+carrying about 3 mA whatever Q3's bias, and Q3 peaks at 1.40 V in every state
+(vce and function benches, schematic).
+
+1.8 Floor devices took Q3's bias at fast_cold
+---------------------------------------------
+
+The first floor was a single Nx=8 device set near 0.23 V, and at fast_cold it
+took 0.95 mA of Q3's 4.8 mA. The bcs resistors lower Q3's emitter voltage
+while the floor's level rises at ff and bcs. The floor became two Nx=8
+instances at half the current density, its level was lowered by about
+25 mV and the feed raised from 95 to 100 ohm. It now takes 0.23 to 0.36 mA at
+fast_cold (schematic).
+
+1.9 Buffer noise from Q3's emitter resistor
+-------------------------------------------
+
+The 62.5 ohm emitter rppd sat directly on Q3's emitter and was about 15% of
+the output noise at 10.6 GHz, so the buffer took 0.72 dB of noise figure at
+slow_hot. A 3 nH coil (Le3) now stands between the emitter and the
+resistor, which was shortened by the coil's 2.7 ohm. The buffer with its
+coils takes 0.20 dB at slow_hot (noise bench, schematic).
+
+1.10 Input-side noise at the top of the band
+--------------------------------------------
+
+The cap_cmim across Q1's base and emitter that closes the last ladder
+resonator adds to Q1's input capacitance and lowers its effective fT at the
+top of the band: at 10.6 GHz and slow_hot Q1 and the ladder carried 57% of
+the output noise. The capacitor was cut from 0.40 to 0.35 pF and Lg, Le,
+L1, C1, L2 and C2 were retuned to hold S11 at fast_cold. The noise figure at
+slow_hot fell by 0.36 dB (noise bench, schematic).
+
+1.11 Trim readings taken for both codes from one level
+------------------------------------------------------
+
+The first vce deck with codes 0 and 15 read code 15 twice. A ``>`` in a
+``let`` line of the control block was taken by ngspice as an output
+redirection. The pin level is now computed arithmetically.
+
+1.12 A bench probe inside a block
+---------------------------------
+
+The sparam deck probed Q3's emitter inside the buffer subcircuit, which
+vanished when that node became a core port, and will vanish the same way
+when the core is extracted flat. Benches probe only nets of lna_core itself.
+
+1.13 A fresh clone could not run its benches
+--------------------------------------------
+
+The benches call the trim procedure from ngspice's own folder, where the
+package was found only after .ci/run had installed it, so ``make`` failed at
+every bench in a fresh clone. The Makefile now makes its own Python
+environment, and the benches find the package from the project root.
+
+2. Drawn core
+=============
+
+Each failure met while drawing lna_core from the kit's PCells is kept here
+with its cause and fix. Each was found by the drc or lvs check of
+``signoff run signoff/lna_core.toml``.
+
+2.1 Via stacks below the least metal area
+-----------------------------------------
+
+A via_stack of one cut left its inner Metal2 to Metal4 pads below the
+0.144 um2 least area (M2.d, M3.d). Small stacks now get 0.4 um squares on
+those metals.
+
+2.2 nBuLay gaps between NWell ties
+----------------------------------
+
+ntap1 draws its own nBuLay, so ties 0.5 um apart failed the 1.5 um nBuLay
+space (NBL.b). Each PMOS row now has one long ntap1.
+
+2.3 Substrate short through a capacitor channel
+-----------------------------------------------
+
+A Metal4 line in a channel between capacitors ran through the Metal1 to
+Metal5 stacks that tie the bottom plates to VSS, and LVS reported VSS and
+VB1 shorted. Channel lines now run 2 um clear of those stacks.
+
+2.4 Vias off the manufacturing grid
+-----------------------------------
+
+Placements at a fifth of 57.68 um and half of 36.99 um put vias off the
+5 nm grid on every via layer. Every placement is now snapped to 5 nm.
+
+2.5 Resistor length off the grid
+--------------------------------
+
+Q3's emitter rppd at 0.652 um long puts one end of its body off the 5 nm
+grid whatever its position. The schematic and the layout now use 0.65 um.
+
+2.6 Strap that missed a resistor head
+-------------------------------------
+
+A VDD strap extension started 1.75 um above the strap's end, which left the
+divider's top resistor head on a net of its own. The extension now starts
+on the strap.
+
+2.7 Diode emitter reached only through the substrate
+----------------------------------------------------
+
+Drawn Metal1 overlapped a ptap1's Metal1 by only 0.07 um, which gave an M1.b
+error and left a VB1 diode's emitter connected only through the substrate.
+The drawn Metal1 now covers the whole tie.
+
+2.8 Base band short of its vias
+-------------------------------
+
+A base band ended 0.005 um short of its via pads, which gave an M3.b error
+and open bases (17 npn13G2 in the layout against 5 in the schematic). The
+band now runs over the pads.
+
+2.9 Vias on the device bars
+---------------------------
+
+Vias placed straight on the npn13G2 collector and base bars put Metal2 and
+Metal3 0.25 um from the emitter's Metal2, which raised the B1 to E1 wire
+capacitance from 18 to 40 fF. Short Metal1 exits bring it back to 20 fF.
+
+2.10 Overlapping ties in the DAC
+--------------------------------
+
+The DAC's lower row is its upper row turned by 180 degrees, and its ties
+overlapped the upper row's. Only one row now draws the shared tie rail.
