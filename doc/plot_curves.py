@@ -44,7 +44,7 @@ def main():
     axes.set_xlim(3.1, 10.6)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="center right")
-    axes.set_title("pufstacklna at tt, trimmed code, schematic")
+    axes.set_title("pufstacklna at tt, trimmed code, extracted core")
     figure.tight_layout()
     figure.savefig(OUTPUT)
     print(f"plot_curves: wrote {OUTPUT.relative_to(ROOT)}")

@@ -7,91 +7,123 @@ Q1 is emitter degenerated and closes a third-order Chebyshev band-pass input
 ladder, and the upper stage Q2 is coupled to it through a series resonance
 with a cap_cmim bypass holding the node between them at AC ground. A
 shunt-peaked load and a common-base buffer Q3 deliver the current into the
-50 ohm mixer input. A bias mirror with a 4-bit sg13_hv current DAC sets all
-three stages from a 100 uA bench reference, and a Python production
-procedure picks the trim code.
+50 ohm mixer input; Q3's emitter reaches its bias resistor through a coil,
+and two floor devices keep Q3's collector feed on when its bias is low or
+absent. A bias mirror with a 4-bit sg13_hv current DAC sets all three
+stages from a 100 uA bench reference, and a Python production procedure
+picks the trim code. The core is drawn from the kit's KLayout PCells and
+every bench simulates it extracted.
 
 ## 1. Block diagram
 
 ```
  50 ohm  pad   L1  C1   M     Lg   B1              X          Cc3          RFOUT
  port --+--coil--||--+---coil---Q1 C--Lc1--+--Le2--E Q2 C--+---||---E Q3 C--||--+ 50 ohm
-        |            |          E          |         B     |        B    Lc3
-       60 fF    L2 || C2        Le        Cbyp     Ls2     Rpk+Lpk  VB3  to VC3F
-                (L2 to VB1)                         Ccpl    to VDD        (rppd from VDD)
-                                                    from Q1 C
+        |            |          E          |         B     |        |    Lc3
+       60 fF    L2 || C2        Le        Cbyp     Ls2     Rpk+Lpk  Le3  to VC3F
+                (L2 to VB1)                         Ccpl    to VDD   |    (rppd from VDD,
+                                                    from Q1 C       E3FEED  floor devices)
         IREF, TRIM[3:0] --> bias mirror and DAC --> VB1, VB2, VB3
 ```
 
-The drawn core `lna_core` holds Q1, Q2, Q3, their cap_cmim and rppd parts,
-the bias mirror and the DAC. The coils, the ladder's two capacitors and the
-pad stay outside it as bench models.
+The drawn core `lna_core` holds Q1, Q2, Q3, the floor devices, their
+cap_cmim and rppd parts, the bias mirror and the DAC. The ten coils, the
+ladder's two capacitors and the pad stay outside it as bench models.
 
 | Block | File |
 |---|---|
 | Input ladder | circuit/match.sp |
 | Current-reused stack | circuit/stack.sp |
-| Common-base buffer | circuit/buffer.sp |
+| Common-base buffer and feed floor | circuit/buffer.sp |
 | Bias mirror and trim DAC | circuit/bias.sp |
-| Drawn core | circuit/lna_core.sp |
+| Drawn core | circuit/lna_core.sp, layout/lna_core.py |
 | Top cell `lna` | circuit/lna.sp |
 | Coil (Q of 10) and pad models | models/coil.sp, models/pad.sp |
 | Trim procedure and measurements | pufstacklna/ |
+| Own layout rules (LU.b, wide-line spacing) | pufstacklna/layout_rules.py |
 | Device tables | tables/, doc/hbt_tables.png |
 
-## 2. Results at the typical corner
+## 2. Results
 
-The figures below come from one CI run of `signoff run
-signoff/pufstacklna.toml` (`.ci/run` in a clean clone, 2026-12-23), on the
-schematic of `lna_core` with estimated wire loads: no layout is drawn yet.
-Each RF bench runs at the code that the trim procedure picks for the corner
-(code 9 at tt); power is taken at the nominal code 8. The worst column is
-the worst of tt, slow_cold, slow_hot and fast_cold.
+The figures below come from `signoff sim signoff/pufstacklna.toml` with
+every bench at the four CI corners on 2026-12-24, on the extracted core
+(capacitance only, from build/gds/lna_core.gds); the CI run of section 4
+judged the same rows on the same netlists. Each RF bench runs at the code
+that the trim procedure picks for the corner (code 8 at tt, 7 at
+fast_cold); power is taken at the nominal code 8. The worst column is the
+worst of tt, slow_cold, slow_hot and fast_cold; rows marked 1.89 V run at
+that supply at every corner.
 
 | Figure | Bench | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | sparam | 8 dB or more | 10.69 dB | 9.10 dB, slow_hot |
-| S21 at 3.1, 6 and 10.6 GHz | sparam | | 11.15, 11.11, 10.75 dB | |
-| S11, greatest over the band | sparam | -7 dB or less | -9.55 dB | -8.15 dB, fast_cold |
-| Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 3.54 dB | 4.78 dB, slow_hot (stretch missed) |
-| Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 12.3 | 10.96, slow_cold |
-| \|delta\|, greatest, 0.1 to 20 GHz, 16 codes | stability | less than 1 | 0.967 | 0.968, fast_cold |
-| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.06 dB | 0.10 dB, fast_cold |
-| Largest npn13G2 VCE at 1.89 V, -18 dBm | vce | 1.5 V or less | 1.20 V | 1.30 V, fast_cold |
+| S21, least from 3.1 to 10.6 GHz | sparam | 8 dB or more | 11.69 dB | 9.48 dB, slow_hot |
+| S21 at 3.1, 6 and 10.6 GHz | sparam | | 11.69, 12.50, 12.14 dB | |
+| S11, greatest over the band | sparam | -7 dB or less | -9.77 dB | -8.69 dB, fast_cold |
+| S22, greatest over the band (printed) | sparam | | -0.74 dB | -0.72 dB, fast_cold |
+| Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 2.98 dB | 4.14 dB, slow_hot (stretch missed) |
+| Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 4.06 | 3.40, fast_cold |
+| \|delta\|, greatest, 0.1 to 20 GHz, 16 codes | stability | less than 1 | 0.968 | 0.969, fast_cold |
+| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.01 dB | 0.07 dB, slow_cold |
+| Largest npn13G2 VCE at 1.89 V: trimmed code, codes 0 and 15 with -18 dBm, IREF absent | vce | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
+| Largest npn13G2 VCE over power-up at 1.89 V (project row) | function | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
 | Largest forward VBC, -18 dBm (project row) | vce | 0.3 V or less | 0.05 V | 0.24 V, slow_cold |
-| 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 10.98 dB | 9.55 dB, slow_hot |
-| Supply power at code 8, IREF included | function | 22 mW or less | 18.95 mW | (tt only) |
-| Core current error after trim, 10 mismatch samples | trim | 5% or less | 1.61% | 1.88%, fast_cold |
-| Largest DAC step, 10 mismatch samples | trim | 7% or less | 3.91% | 3.94%, fast_cold |
-| Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | 0.92 to 0.97 | 0.89 to 0.98 |
+| 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 12.22 dB | 10.61 dB, slow_hot |
+| Supply power at code 8, IREF included | function | 22 mW or less | 20.11 mW | (tt only) |
+| Core current error after trim, 10 mismatch samples | trim | 5% or less | | 1.84%, slow_cold |
+| Largest DAC step, 10 mismatch samples | trim | 7% or less | | 4.46%, tt |
+| Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | | 0.94 to 1.16 |
 | Model S21 error, IIP3 (model) | model | 1 dB, -10 dBm | not built | |
 
-The curves at tt below come from `make plots` (sparam and noise benches at
-tt, schematic, trimmed code 9).
+The same benches at five crossings of the specification's ranges, outside
+CI, are in doc/crossings.rst; every row held there. The curves at tt below
+come from `make plots` (sparam and noise benches at tt, extracted core,
+trimmed code 8).
 
 ![S21, S11 and noise figure at tt](doc/curves_tt.png)
 
-The whole CI run took 162 s of wall time on 8 cores for `make test`, of
-which `signoff run` took 155 s; the installs before it are not counted.
+## 3. Layout
 
-## 3. Commands
+The core is 445.0 by 274.2 um (0.122 mm2), drawn by layout/lna_core.py
+from the kit's PCells. The RF strip runs along the top edge in signal order:
+Q1's six instances with the two VB1 diodes at the row's centre, Q2, then Q3,
+the floor devices and RFOUT. The capacitor rows lie under it, X's bypass
+beneath the stack. The DAC is one common-centroid array of two rows with
+dummies at the ends, and the PMOS mirror's three outputs interleave over
+three rows in one NWell. `signoff run signoff/lna_core.toml` passes drc,
+lvs and pex, its idle-current row at tt, slow_cold and fast_cold, and
+catches the planted layout fault (tests/faults/mirror_finger_swap.patch) by
+LVS. The picture comes from `make layout-plot`.
+
+![lna_core](doc/layout.png)
+
+## 4. Commands
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench at the typical corner and prints their tables |
-| `make test` | rebuilds the device tables, runs pytest, then `signoff run signoff/pufstacklna.toml` whole; this is what CI runs |
+| `make` | draws the core, runs every bench at the typical corner on it and prints their tables |
+| `make test` | rebuilds the device tables, runs pytest, draws the core and measures its own layout rules, then `signoff run` on each configuration in signoff/, whole; this is what CI runs |
+| `make layout` | build/gds/lna_core.gds from layout/lna_core.py |
+| `make rules` | LU.b and the wide-line spacing rules on the drawn core, by the project's own script |
 | `make tables` | the npn13G2 and sg13_hv tables from ngspice |
-| `make plots` | doc/curves_tt.png from the sparam and noise benches at tt |
+| `make plots`, `make layout-plot` | doc/curves_tt.png and doc/layout.png |
+| `make crossings` | every bench once at the five crossings of crossings/crossings.toml, outside CI |
 
-`.ci/run` installs what the project uses (make from Debian, numpy, pytest
-and matplotlib from PyPI into a virtual environment of its own) and calls
-`make test`.
+On a fresh machine `make` and `make test` set themselves up: the Makefile
+makes a Python environment under build/venv with numpy, pytest, matplotlib
+and klayout from PyPI and the project's own package. The machine must
+provide ngspice, KLayout, Magic, Netgen, signoff and the IHP SG13G2 kit
+under PDK_ROOT. `.ci/run` checks those tools, installs make from Debian
+where it is missing and calls `make test`.
 
-## 4. Sign-off
+CI_TIME_LINE
+
+## 5. Sign-off
 
 The project needs `signoff`, which judges what the project has built: only
 its last line `SIGNOFF PASS` is signed off. The locked corners and rows are
 in signoff/pufstacklna.limits.toml, an exact copy of the lock, and the
-project's benches and rows in signoff/pufstacklna.toml. Every row or part
-that is not met or not built yet stands in signoff/pending, which CI prints;
-while it holds a row, the verdict is `SIGNOFF OPEN` at best.
+project's benches and rows in signoff/pufstacklna.toml; the drawn core has
+its own configuration, signoff/lna_core.toml. Every row or part that is not
+met or not built yet stands in signoff/pending, which CI prints; while it
+holds a row, the verdict of signoff/pufstacklna.toml is `SIGNOFF OPEN` at
+best.
