@@ -85,13 +85,18 @@ def test_bad_raw_fails(raw_cases, name, words):
         read_raw(raw_cases / name)
 
 
-def test_command_line_prints_parts(run_module, raw_cases, tmp_path):
-    # a flat 1 nV/sqrt(Hz) input noise over the band
+def flat_noise(folder):
+    """A flat 1 nV/sqrt(Hz) input noise over the band, as a wrdata file."""
     rows = "\n".join(f" {f:.8e}  1.0e-09  1.0e-09 "
                      for f in (3.1e9, 6e9, 10.6e9))
-    (tmp_path / "noise.dat").write_text(
-        " frequency inoise_spectrum onoise_spectrum \n" + rows + "\n")
-    result = run_module("pufstacklna.noise", str(tmp_path / "noise.dat"),
+    path = folder / "noise.dat"
+    path.write_text(" frequency inoise_spectrum onoise_spectrum \n" + rows
+                    + "\n")
+    return path
+
+
+def test_command_line_prints_parts(run_module, raw_cases, tmp_path):
+    result = run_module("pufstacklna.noise", str(flat_noise(tmp_path)),
                         "--contributions",
                         str(raw_cases / "noise_contributions.raw"))
     assert result.returncode == 0, result.stderr
@@ -192,11 +197,7 @@ def test_unreadable_netlist_fails(text, words):
 
 
 def test_command_line_missing_netlist(run_module, raw_cases, tmp_path):
-    rows = "\n".join(f" {f:.8e}  1.0e-09  1.0e-09 "
-                     for f in (3.1e9, 6e9, 10.6e9))
-    (tmp_path / "noise.dat").write_text(
-        " frequency inoise_spectrum onoise_spectrum \n" + rows + "\n")
-    result = run_module("pufstacklna.noise", str(tmp_path / "noise.dat"),
+    result = run_module("pufstacklna.noise", str(flat_noise(tmp_path)),
                         "--contributions",
                         str(raw_cases / "noise_contributions.raw"),
                         "--netlist", str(tmp_path / "absent.spice"))

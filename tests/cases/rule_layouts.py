@@ -8,13 +8,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-ACTIV     = (1, 0)
-CONTACT   = (6, 0)
-METAL1    = (8, 0)
-METAL3    = (30, 0)
-PSD       = (14, 0)
-NWELL     = (31, 0)
-TOPMETAL2 = (134, 0)
+from pufstacklna.layout_rules import ACTIV, CONTACT, METALS, NWELL, PSD
+
+METAL1    = METALS["Metal1"]
+METAL3    = METALS["Metal3"]
+TOPMETAL2 = METALS["TopMetal2"]
 
 
 def tie(x, y):
