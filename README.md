@@ -115,7 +115,12 @@ provide ngspice, KLayout, Magic, Netgen, signoff and the IHP SG13G2 kit
 under PDK_ROOT. `.ci/run` checks those tools, installs make from Debian
 where it is missing and calls `make test`.
 
-CI_TIME_LINE
+One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-24) took
+793 s of wall time for `make test` on 8 cores, 89 minutes of CPU, of which
+`signoff run signoff/pufstacklna.toml` took 729 s and
+`signoff run signoff/lna_core.toml` about 50 s. Its verdicts were
+`SIGNOFF PASS` for lna_core and `SIGNOFF OPEN` for pufstacklna, with the
+two model rows open (section 5).
 
 ## 5. Sign-off
 
