@@ -27,12 +27,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # Typical-corner benches and their table
 # ------------------------------------------------------------------------------
 all: venv layout
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
-	@for bench in $(BENCHES); do \
-	  cat build/signoff/pufstacklna.sim.$$bench/spec/table.md; echo; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/typical
+	@cat build/typical/spec/table.md
 
 venv: $(VENV)/.installed
 
