@@ -100,7 +100,7 @@ LVS. The picture comes from `make layout-plot`.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core, runs every bench at the typical corner on it and prints their tables |
+| `make` | draws the core, runs every bench at the typical corner on it and prints the table of their rows |
 | `make test` | rebuilds the device tables, runs pytest, draws the core and measures its own layout rules, then `signoff run` on each configuration in signoff/, whole; this is what CI runs |
 | `make layout` | build/gds/lna_core.gds from layout/lna_core.py |
 | `make rules` | LU.b and the wide-line spacing rules on the drawn core, by the project's own script |
