@@ -5,7 +5,7 @@
 CONFIG    := signoff/pufstacklna.toml
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES   := sparam noise stability compression vce function trim
+BENCHES   := sparam noise stability compression vce function trim model
 CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_cold_slow_passives,slow_hot_fast_passives
 
 # ------------------------------------------------------------------------------
@@ -15,18 +15,18 @@ CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_cold_slow_
 # fresh clone needs nothing installed by hand beyond the machine's tools.
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
-PACKAGES := numpy pytest matplotlib klayout
+PACKAGES := numpy scipy scikit-rf pytest matplotlib klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tables plots crossings test pytest rules signoff pending clean venv
+.PHONY: all tables plots crossings test pytest rules signoff pending clean venv model
 
 # ------------------------------------------------------------------------------
 # Typical-corner benches and their table
 # ------------------------------------------------------------------------------
-all: venv layout
+all: venv layout model
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -39,6 +39,16 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+# OpenVAF compiles the Verilog-A source; the OSDI file is never committed.
+model: build/models/lna.osdi
+
+build/models/lna.osdi: models/lna.va
+	mkdir -p build/models
+	openvaf models/lna.va -o $@
+
+# ------------------------------------------------------------------------------
 # Device tables
 # ------------------------------------------------------------------------------
 # The CSV files are committed; a rebuild that changes them fails.
@@ -47,11 +57,52 @@ tables: venv
 	git diff --exit-code -- tables/*.csv
 
 # ------------------------------------------------------------------------------
-# Curves at the typical corner
+# Curves at the CI corners
 # ------------------------------------------------------------------------------
 plots: venv layout
-	signoff sim $(CONFIG) sparam noise --corner tt -j 2 --out build/plots
+	signoff sim $(CONFIG) sparam noise --corner tt,slow_cold,slow_hot,fast_cold \
+	  -j 4 --out build/plots
 	$(PYTHON) doc/plot_curves.py
+
+# ------------------------------------------------------------------------------
+# Model sweeps, outside CI
+# ------------------------------------------------------------------------------
+# The model bench's cards at four corners, then the model alone in
+# build/sweeps; each target writes a record build/sweeps/TARGET.txt.
+.PHONY: model-fit two-tone trim-sweep
+COMMA         := ,
+SWEEP_CORNERS := tt,slow_cold,slow_hot,fast_cold
+MODEL_CARDS   := $(patsubst %,build/model/spec/model/%/lna_model.inc,\
+                   $(subst $(COMMA), ,$(SWEEP_CORNERS)))
+MODEL_INPUTS  := build/models/lna.osdi build/gds/lna_core.gds \
+                 benches/model.py benches/fixture.sp pufstacklna/model.py \
+                 pufstacklna/twotone.py $(wildcard circuit/*.sp models/*.sp) \
+                 signoff/pufstacklna.toml signoff/pufstacklna.limits.toml
+SWEEPS        := $(PYTHON) -m pufstacklna.sweeps --corner $(SWEEP_CORNERS)
+
+$(MODEL_CARDS) &: $(MODEL_INPUTS) | venv
+	signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) -j 3 --out build/model
+
+# S-parameters of model and transistors, doc/model_fit.png
+model-fit: venv $(MODEL_CARDS)
+	$(SWEEPS) model-fit
+
+# doc/two_tone.png
+two-tone: model-fit
+	$(SWEEPS) two-tone
+
+# doc/trim_sweep.png
+trim-sweep: model-fit
+	$(SWEEPS) trim-sweep
+
+# The transistors' own two-tone sweep at 4 GHz at tt and slow_cold, which
+# checks the model's cubic term; each run of the sweep is 30 s to a minute.
+.PHONY: two-tone-transistors
+two-tone-transistors: venv layout model
+	signoff sim records/records.toml two_tone_transistors --corner tt,slow_cold \
+	  -j 2 --out build/records
+	grep -h "corner\|^sweep\|iip3" \
+	  build/records/spec/two_tone_transistors/*/command.log
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI
@@ -90,7 +141,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: venv layout
+signoff: venv layout model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

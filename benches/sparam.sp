@@ -56,8 +56,9 @@ print s22_max_db s22_6_db
 * curves for the plots
 let s21_curve_db = real(s21_db)
 let s11_curve_db = real(s11_db)
+let s22_curve_db = real(s22_db)
 set wr_singlescale
 set wr_vecnames
-wrdata sparam.dat s21_curve_db s11_curve_db
+wrdata sparam.dat s21_curve_db s11_curve_db s22_curve_db
 .endc
 .end

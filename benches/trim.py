@@ -4,10 +4,7 @@
 # ==============================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +14,7 @@ ROOT = Path.cwd().resolve()
 # and not the project root on the module path.
 sys.path.insert(0, str(ROOT))
 
+from pufstacklna.bench import BenchError, command_environment, run_ngspice
 from pufstacklna.trim import (CODES, TARGET_A, TrimError, choose_code,
                               current_error_pct, read_readings)
 
@@ -39,10 +37,6 @@ WINDOW_SLACK_NS = MAX_STEP_NS
 PROJECT_FILES = ["circuit/lna.sp", "circuit/match.sp", "models/coil.sp",
                  "models/pad.sp", "benches/fixture.sp"]
 SWEEP         = "benches/code_sweep.inc"
-
-
-class BenchError(Exception):
-    """A simulation or measurement that failed."""
 
 
 # ------------------------------------------------------------------------------
@@ -91,40 +85,6 @@ def write_deck(folder, header, netlist, vdd, corner):
 # ------------------------------------------------------------------------------
 # Simulation and readings
 # ------------------------------------------------------------------------------
-
-def run_ngspice(folder, deck):
-    init = folder / ".spiceinit"
-    if not init.exists():
-        kit = os.environ.get("PDK_ROOT")
-        if not kit:
-            raise BenchError("PDK_ROOT is not set and the work folder has no "
-                             ".spiceinit")
-        shutil.copy(Path(kit) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
-                    init)
-    # The kit's .spiceinit finds its OSDI models through $PDK, which may name
-    # another kit in the calling shell.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    executable = shutil.which("ngspice")
-    if not executable:
-        raise BenchError("ngspice is not on PATH")
-
-    before = os.times()
-    result = subprocess.run([executable, "-b", deck.name], cwd=folder,
-                            env=environment, capture_output=True, text=True)
-    after = os.times()
-    seconds = ((after.children_user - before.children_user)
-               + (after.children_system - before.children_system))
-
-    log = result.stdout + result.stderr
-    (folder / "trim.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, "
-                         f"see {folder / 'trim.log'}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b|failed", line, re.IGNORECASE):
-            raise BenchError(f"ngspice: {line.strip()}")
-    return result.stdout, seconds
-
 
 MEASURE = re.compile(r"^current(\d+)\s*=\s*(\S+)\s+from=\s*(\S+)"
                      r"\s+to=\s*(\S+)\s*$")
@@ -182,33 +142,12 @@ def collect_readings(output, path):
 # Main
 # ------------------------------------------------------------------------------
 
-def environment_path(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    path = Path(value)
-    if not path.exists():
-        raise BenchError(f"{name} names {value}, which does not exist")
-    return path.resolve()
-
-
 def main():
-    folder = environment_path("SIGNOFF_DIR")
-    header = environment_path("SIGNOFF_HEADER")
-    netlist = environment_path("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", ""))
-    except ValueError:
-        raise BenchError("SIGNOFF_VDD is not a number") from None
-    if not (math.isfinite(vdd) and vdd > 0.0):
-        raise BenchError(f"SIGNOFF_VDD {vdd!r} is not a positive voltage")
-    for name in PROJECT_FILES:
-        if not (ROOT / name).is_file():
-            raise BenchError(f"{name} is missing")
+    folder, header, netlist, corner, vdd = command_environment(
+        ROOT, PROJECT_FILES)
 
     deck = write_deck(folder, header, netlist, vdd, corner)
-    output, seconds = run_ngspice(folder, deck)
+    output, seconds = run_ngspice(folder, deck, "trim.log")
     readings = collect_readings(output, folder / "readings.txt")
     code = choose_code(readings, TARGET_A)
 

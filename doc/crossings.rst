@@ -181,3 +181,42 @@ The following table gives the figures of each crossing.
 The closest margins are S21 at slow_hot_fast_passives (1.9 dB), the forward
 base-collector voltage at slow_cold_fast_passives (0.06 V) and Q3's VCE at
 slow_hot_fast_passives with IREF absent (0.09 V).
+
+3. Model bench
+==============
+
+The model bench was added after the run above. It ran once at the same five
+crossings on 2026-12-24 (``signoff sim crossings/crossings.toml model``,
+without mismatch, extracted core), and both of its rows held. The table
+below gives its figures; IIP3 is the model's, at 4.0 and 4.1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - fast_hot_low
+     - slow_cold_high
+     - slow_cold_fast_passives
+     - fast_cold_slow_passives
+     - slow_hot_fast_passives
+   * - Model S21 error at 6 GHz, dB (1 or less)
+     - 0.008
+     - 0.010
+     - 0.008
+     - 0.013
+     - 0.005
+   * - IIP3, dBm (-10 or more)
+     - -5.00
+     - -0.03
+     - 2.78
+     - -1.89
+     - -3.94
+   * - IIP3 of the transistors at -30 dBm per tone, dBm (printed)
+     - -4.92
+     - 0.01
+     - 2.81
+     - -1.85
+     - -3.86
+
+The stretch row of -5 dBm for IIP3 misses at fast_hot_low by 0.005 dB, as
+it does at slow_hot in CI.

@@ -196,3 +196,57 @@ capacitance from 18 to 40 fF. Short Metal1 exits bring it back to 20 fF.
 
 The DAC's lower row is its upper row turned by 180 degrees, and its ties
 overlapped the upper row's. Only one row now draws the shared tie rail.
+
+3. Model
+========
+
+Each failure met while building the Verilog-A model, its fit and its
+bench is kept here with its cause and its fix.
+
+3.1 Noise shapes lost in .noise
+-------------------------------
+
+The first model shaped its input noise by white noise currents into
+internal nodes filtered by ``ddt``. Under ngspice's .noise every shape came
+out flat, and the model's noise figure read 7.3 dB against the transistors'
+3.0 dB at tt: the noise analysis leaves out the reactive part of an OSDI
+device's internal nodes, while .ac and .sp keep it. The rising and falling
+shapes are now ``flicker_noise`` power laws of exponent -2 and 2, and the
+model's noise figure agrees within 0.06 dB at the four CI corners (model
+bench).
+
+3.2 A port fit that oscillates once closed
+------------------------------------------
+
+Fitted from 1.5 to 14 GHz with a capacitance term, Y11 of a detuned stack
+came out with a negative capacitance, and closed by 50 ohm it had a real
+pole at about 160 GHz in the right half plane, although the transistors'
+S11 stays below 1 everywhere. The fit is free outside its range. A port's
+fit must now have a stable closed loop and no negative capacitance, and
+fit_admittance tries a wider range without the capacitance term before it
+gives up (pufstacklna/model.py).
+
+3.3 A flat current line taken for a rising one
+----------------------------------------------
+
+fit_current accepted 16 equal readings, because numpy's straight-line fit
+gave a step of 1.9e-19 A per code, which is above zero. A stuck DAC would
+have passed. The step must now be at least 0.5% of the mean current per
+code (tests/test_model.py).
+
+3.4 A swept intercept from swapped lists
+----------------------------------------
+
+swept_intercept_dbm returned -63 dBm when its fundamental and product lists
+were swapped. It now refuses a sweep with a product that is not below its
+fundamental (tests/test_twotone.py).
+
+3.5 Operating point by its last fallback
+----------------------------------------
+
+Stepping the trim code by .op on the extracted core of a detuned stack
+printed "Warning: Dynamic gmin stepping failed" before ngspice's transient
+operating point converged, and the bench took the warning for a failed run.
+The bench runner now passes the stepping warnings of an operating point; an
+operating point that fails every method still stops the run with an error
+(pufstacklna/bench.py).

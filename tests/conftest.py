@@ -2,6 +2,7 @@
 # conftest.py  shared paths and runners for the package tests
 # ==============================================================================
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -12,6 +13,15 @@ import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+
+def load_bench(name):
+    """A command bench script of benches/, loaded as a module."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench",
+                                                  ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture

@@ -2,18 +2,12 @@
 # test_trim_bench.py  readings check of the trim command bench
 # ==============================================================================
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
+from conftest import load_bench
 from pufstacklna.trim import TrimError
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("trim_bench",
-                                              ROOT / "benches" / "trim.py")
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
+bench = load_bench("trim")
 
 
 def currents():

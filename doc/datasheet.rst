@@ -1,0 +1,452 @@
+=======================================
+pufstacklna datasheet
+=======================================
+
+1. Description
+==============
+
+pufstacklna is a hard-macro low-noise amplifier for the 3.1 to 10.6 GHz
+ultra-wideband receiver of a wearable patch monitor, on IHP SG13G2. Two
+npn13G2 common-emitter stages share one collector current. The lower stage
+Q1 is emitter degenerated and closes a third-order Chebyshev band-pass
+input ladder; the upper stage Q2 takes Q1's output through a series
+resonance, with a cap_cmim bypass holding the node X between them at AC
+ground, and drives a shunt-peaked load. A common-base buffer Q3 carries the
+signal current into the 50 ohm input of the mixer that follows. A bias
+mirror with a 4-bit binary-weighted sg13_hv current DAC sets all three
+stages from a 100 uA reference, and a Python production procedure picks
+the trim code that brings the core current to 10.9 mA.
+
+The block diagram below shows the signal path and the bias.
+
+::
+
+   50 ohm  pad   L1  C1   M     Lg   B1              X          Cc3          RFOUT
+   port --+--coil--||--+---coil---Q1 C--Lc1--+--Le2--E Q2 C--+---||---E Q3 C--||--+ 50 ohm
+          |            |          E          |         B     |        |    Lc3
+         60 fF    L2 || C2        Le        Cbyp     Ls2     Rpk+Lpk  Le3  to VC3F
+                  (L2 to VB1)                         Ccpl    to VDD   |    (rppd from VDD,
+                                                      from Q1 C       E3FEED  floor devices)
+          IREF, TRIM[3:0] --> bias mirror and DAC --> VB1, VB2, VB3
+
+The drawn core ``lna_core`` holds Q1, Q2, Q3, Q3's two floor devices, their
+cap_cmim and rppd parts, the bias mirror and the DAC. The eight coils (Q of
+10), the two ladder capacitors and the pad are outside the core.
+
+2. Pins
+=======
+
+The top cell ``lna`` has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - RFIN
+     - RF input
+     - Antenna side of the input ladder, behind the 60 fF pad; no DC on it
+   * - RFOUT
+     - RF output
+     - Signal current into the mixer's 50 ohm input; DC blocked inside
+   * - VDD
+     - supply
+     - 1.71 to 1.89 V
+   * - VSS
+     - ground
+     - Substrate and signal ground
+   * - IREF
+     - input
+     - 100 uA reference current into the pin
+   * - TRIM0 to TRIM3
+     - input
+     - Trim code, binary, TRIM3 most significant, CMOS levels at VDD
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet is taken in the conditions below, which the
+benches set up (benches/fixture.sp).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.71 to 1.89 V, through 0.5 ohm and 1 nH of bond wire
+   * - Temperature
+     - -20 to 85 C
+   * - Reference current
+     - 100 uA from a source with 1 Mohm in parallel, returned to the supply
+   * - Trim code
+     - The code that the production procedure picks (section 6); supply
+       power at code 8
+   * - Ground return
+     - The IP's VSS reaches the board ground through 0.1 ohm and 0.1 nH; the
+       pad and the load return on the chip side
+   * - Source
+     - 50 ohm port through the 60 fF pad model
+   * - Load
+     - 50 ohm, standing in for the mixer's input, returned to VSS
+   * - Trim pins
+     - 0 V or VDD through 1 kohm with 100 ps edges
+
+The output is a current output. S22 lies near -1 dB over the band, so the
+mixer's input must itself be the 50 ohm termination that the gain figures
+assume; a higher input impedance raises the voltage gain and the swing at
+Q3's collector, which the 1.5 V limit on VCE was checked for only with
+50 ohm.
+
+4. Electrical characteristics
+=============================
+
+The table below gives each figure at the four CI corners: tt (1.8 V,
+27 C), slow_cold and slow_hot (ss with worst-case passives and bipolars,
+1.71 V, -20 and 85 C) and fast_cold (ff with best-case passives and
+bipolars, 1.89 V, -20 C). Every figure comes from
+``signoff sim signoff/pufstacklna.toml`` with every bench at those corners
+(2026-12-24, build/corners), on the extracted core; the CI run of
+``signoff run`` judges the same rows on the same netlists. Each RF figure is
+taken at the code that the trim procedure picks at the corner (8, and 7 at
+fast_cold). Trim figures are the worst of 10 mismatch samples per corner.
+The source column says whether a figure comes from the extracted core or
+from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 14 8 8 8 8 10 10
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Source
+     - Bench
+   * - S21, least (dB)
+     - 3.1 to 10.6 GHz
+     - 8 dB min
+     - 11.69
+     - 12.15
+     - 9.48
+     - 12.96
+     - extracted
+     - sparam
+   * - S21 at 6 GHz (dB)
+     - trimmed code
+     - none
+     - 12.50
+     - 12.69
+     - 10.93
+     - 13.55
+     - extracted
+     - sparam
+   * - S11, greatest (dB)
+     - 3.1 to 10.6 GHz
+     - -7 dB max
+     - -9.77
+     - -9.28
+     - -10.16
+     - -8.69
+     - extracted
+     - sparam
+   * - S22, greatest (dB)
+     - 3.1 to 10.6 GHz
+     - none
+     - -0.74
+     - -0.77
+     - -0.75
+     - -0.72
+     - extracted
+     - sparam
+   * - Noise figure, greatest (dB)
+     - 3.1 to 10.6 GHz, .noise, 290 K source
+     - 5 dB max (stretch 4 dB)
+     - 2.98
+     - 2.83
+     - 4.14
+     - 2.15
+     - extracted
+     - noise
+   * - Rollett k, least
+     - 0.1 to 20 GHz, 16 codes
+     - above 1
+     - 4.06
+     - 4.14
+     - 4.47
+     - 3.40
+     - extracted
+     - stability
+   * - abs(delta), greatest
+     - 0.1 to 20 GHz, 16 codes
+     - below 1
+     - 0.968
+     - 0.966
+     - 0.968
+     - 0.969
+     - extracted
+     - stability
+   * - Gain change (dB)
+     - 6 GHz, -18 dBm against -40 dBm
+     - 1 dB max
+     - 0.011
+     - 0.065
+     - 0.009
+     - 0.035
+     - extracted
+     - compression
+   * - IIP3 (dBm)
+     - 4.0 and 4.1 GHz, two tones
+     - -10 dBm min (stretch -5 dBm)
+     - -2.41
+     - -0.44
+     - -5.09
+     - 1.22
+     - model
+     - model
+   * - Model S21 error (dB)
+     - 6 GHz, model against transistors
+     - 1 dB max
+     - 0.008
+     - 0.010
+     - 0.013
+     - 0.006
+     - model, extracted
+     - model
+   * - Supply power (mW)
+     - code 8, IREF included
+     - 22 mW max at tt
+     - 20.11
+     - 18.73
+     - 18.48
+     - 21.29
+     - extracted
+     - function
+   * - Gain from power-up (dB)
+     - 6 GHz, trimmed code
+     - 8 dB min
+     - 12.22
+     - 12.41
+     - 10.61
+     - 13.31
+     - extracted
+     - function
+   * - Core current error after trim (%)
+     - 10 mismatch samples
+     - 5% max
+     - 1.80
+     - 1.84
+     - 1.71
+     - 1.83
+     - extracted
+     - trim
+   * - DAC step, largest (%)
+     - 10 mismatch samples
+     - 7% max
+     - 4.46
+     - 4.43
+     - 4.31
+     - 4.39
+     - extracted
+     - trim
+   * - VCE of any npn13G2, greatest (V)
+     - 1.89 V; trimmed code, codes 0 and 15, IREF absent
+     - 1.5 V max
+     - 1.36
+     - 1.38
+     - 1.40
+     - 1.39
+     - extracted
+     - vce
+   * - Forward VBC, greatest (V)
+     - -18 dBm at 6 GHz
+     - 0.3 V max (project)
+     - 0.05
+     - 0.24
+     - 0.11
+     - 0.03
+     - extracted
+     - vce
+
+Both stretch rows miss at slow_hot and gate nothing: the noise figure
+(4.14 dB against 4 dB) and IIP3 (-5.09 dBm against -5 dBm). The untrimmed
+core current at code 8 lies between 0.94 and 1.16 of its 10.9 mA target
+over the 40 samples, so every part reaches the target within the DAC's
+range. At the five crossings of the specification's ranges, run outside CI
+(doc/crossings.rst), every row held.
+
+5. Curves
+=========
+
+The curves below show S21, S11, S22 and the noise figure over the band at
+the four CI corners, each at the code that the trim procedure picks. They
+come from ``make plots``: the sparam and noise benches on the extracted
+core.
+
+.. image:: curves_corners.png
+
+The trim sweep below gives S21 at 6 GHz and the core current at each of the
+16 codes on the model, whose card the model bench fitted at each corner;
+the circles mark the fitted codes (``make trim-sweep``, build/sweeps).
+
+.. image:: trim_sweep.png
+
+The two-tone sweep below runs two tones 100 MHz apart on the model at
+4 GHz and at the band's edges, from -40 to 0 dBm per tone; the intercepts
+come from the slope-1 and slope-3 lines fitted from -40 to -25 dBm
+(``make two-tone``). Above about -10 dBm per tone the model's cubic term
+has no physical meaning.
+
+.. image:: two_tone.png
+
+The intercepts of the model's sweep, the worse of the lower and upper
+products, are given in the table below in dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16
+
+   * - Corner
+     - 3.1 and 3.2 GHz
+     - 4.0 and 4.1 GHz
+     - 10.5 and 10.6 GHz
+   * - tt
+     - -2.13
+     - -2.40
+     - 1.38
+   * - slow_cold
+     - -0.29
+     - -0.46
+     - 2.62
+   * - slow_hot
+     - -5.58
+     - -5.10
+     - -3.23
+   * - fast_cold
+     - 2.10
+     - 1.20
+     - 6.78
+
+The transistors' own two-tone sweep at 4.0 and 4.1 GHz on the extracted
+core, outside CI (``make two-tone-transistors``), checks the model's cubic
+term; the table below sets it beside the model over the same powers and
+beside the model bench's single point at -30 dBm, in dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22
+
+   * - Corner
+     - Transistors, swept
+     - Model, swept
+     - Model bench (row ``iip3``)
+   * - tt
+     - -2.18
+     - -2.42
+     - -2.41
+   * - slow_cold
+     - -0.22
+     - -0.45
+     - -0.44
+
+On the transistors the third-order products follow slope 3 up to about
+-22.5 dBm per tone and then rise by about 20 dB within 2.5 dB of input
+(at tt, -55.9 dBm at -22.5 dBm in and -35.9 dBm at -20 dBm in), where the
+two tones' peak current reaches Q3's bias. The compression row's single
+tone at -18 dBm carries less peak current than two tones of -20 dBm each.
+
+The model against the transistors over 1 to 14 GHz is shown below
+(``make model-fit``); from 3.1 to 10.6 GHz the two differ by 0.026 dB at
+most in S21, 0.030 dB in S11 and 0.038 dB in S22.
+
+.. image:: model_fit.png
+
+6. Trim procedure
+=================
+
+The DAC holds 17 fixed units of IREF/52 and a binary set of 1, 2, 4 and 8
+units, so the core current rises by about 4% of its target for each code
+step and codes 0 to 15 span about -32% to +28% of code 8. Production
+measures the VDD pin current with the part idle at each of the 16 codes,
+IREF excluded, and hands the readings to the procedure:
+
+::
+
+   python3 -m pufstacklna.trim readings.txt [--target 0.0109]
+
+The file holds one ``CODE CURRENT`` line per code, in amperes. The
+procedure prints the code whose current is nearest the target and exits 0.
+It exits 2, and gives no code, on a missing, duplicated, non-finite,
+non-positive or unreadable reading, on readings that do not rise with the
+code or whose lowest code cannot come from 17 fixed units, and on a part
+that no code brings within 5% of the target. The code is then written to
+the trim pins, or to the fuses or register that drive them.
+
+The trim bench runs the same procedure on each mismatch sample, at each
+corner, on the extracted core: it measures the 16 codes in one transient,
+checks every reading, and reports the error at the chosen code and the
+largest step.
+
+7. Layout
+=========
+
+The core is 445.0 by 274.2 um (0.122 mm2), drawn by layout/lna_core.py
+from the kit's PCells. The RF strip runs along the top edge in signal
+order, with Q1's six instances and the two VB1 reference diodes in one row,
+then Q2, Q3, the floor devices and RFOUT. The capacitor rows lie under it,
+X's bypass beneath the stack, and the DAC is one common-centroid array with
+dummies at its ends. The core passes the kit's DRC and LVS and is extracted
+with its wire capacitance for every bench (signoff/lna_core.toml).
+
+The core's ports are those of circuit/lna_core.sp: VDD, VSS, IREF, TRIM0
+to TRIM3, and the coil and ladder terminals VB1, B1, E1, C1, X, CP, B2, E2,
+PK, C3, VC3F, E3, E3FEED and RFOUT. The picture comes from
+``make layout-plot``.
+
+.. image:: layout.png
+
+8. Model
+========
+
+models/lna.va is a Verilog-A model of the amplifier between its two 50 ohm
+ports, compiled by OpenVAF (``make model`` writes build/models/lna.osdi). It
+is unilateral: the input admittance Y11, the forward admittance Y21 and the
+output admittance Y22 are each a constant, a capacitance and five
+second-order sections, fitted by vector fitting to the transistors'
+S-parameters from 1.5 to 14 GHz and held within 2% from 3.1 to 10.6 GHz.
+A cubic term compresses the voltage that drives Y21, the trim code sets
+the supply current and scales Y21 by a power of the core current, and an
+input-referred noise voltage follows the noise figure that .noise gives.
+The reference plane is the bench's port, so the model includes the pad and
+the ground return.
+
+The model bench (benches/model.py) fits every parameter at each corner from
+the extracted core: the idle current at the 16 codes and the code that the
+trim procedure picks, the S-parameters at that code from 0.1 to 20 GHz,
+S21 at 6 GHz at codes 0 and 15, .noise over the band, and a two-tone run
+at 4.0 and 4.1 GHz with -30 dBm in each tone, from which the cubic term
+takes the transistors' third-order intercept. It writes the card
+lna_model.inc into its run folder and checks the model against the
+transistors. To use the model in a deck:
+
+::
+
+   .include lna_model.inc
+   nlna rfin rfout vdd 0 lna_model
+   .control
+   pre_osdi build/models/lna.osdi
+   .endc
+
+The card's ``code`` parameter sets the trim code; ``code_fit`` is the code
+it was fitted at. The model holds from about 1.5 to 14 GHz, where it was
+fitted. Its cubic term has no saturation, so its third-order products are
+true only well below compression; on the transistors the products leave
+the slope-3 line above about -22.5 dBm per tone, where the two tones'
+peak current approaches Q3's bias (section 5). Its noise, input and output
+admittances and cubic term are those of the fitted code at every code.

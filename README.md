@@ -39,7 +39,8 @@ ladder's two capacitors and the pad stay outside it as bench models.
 | Drawn core | circuit/lna_core.sp, layout/lna_core.py |
 | Top cell `lna` | circuit/lna.sp |
 | Coil (Q of 10) and pad models | models/coil.sp, models/pad.sp |
-| Trim procedure and measurements | pufstacklna/ |
+| Trim procedure, measurements and model fit | pufstacklna/ |
+| Behavioural model (Verilog-A) | models/lna.va |
 | Own layout rules (LU.b, wide-line spacing) | pufstacklna/layout_rules.py |
 | Device tables | tables/, doc/hbt_tables.png |
 
@@ -72,14 +73,17 @@ that supply at every corner.
 | Core current error after trim, 10 mismatch samples | trim | 5% or less | | 1.84%, slow_cold |
 | Largest DAC step, 10 mismatch samples | trim | 7% or less | | 4.46%, tt |
 | Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | | 0.94 to 1.16 |
-| Model S21 error, IIP3 (model) | model | 1 dB, -10 dBm | not built | |
+| Model S21 at 6 GHz against the transistors | model | 1 dB or less | 0.008 dB | 0.013 dB, slow_hot |
+| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | -2.41 dBm | -5.09 dBm, slow_hot (stretch missed) |
 
 The same benches at five crossings of the specification's ranges, outside
-CI, are in doc/crossings.rst; every row held there. The curves at tt below
-come from `make plots` (sparam and noise benches at tt, extracted core,
-trimmed code 8).
+CI, are in doc/crossings.rst; every row held there. The datasheet,
+doc/datasheet.rst, gives every figure with its limit and its run, the
+curves at each corner, the trim procedure, the layout and the model. The
+curves below come from `make plots` (sparam and noise benches at the four
+corners, extracted core, trimmed code).
 
-![S21, S11 and noise figure at tt](doc/curves_tt.png)
+![S21, S11, S22 and noise figure at the corners](doc/curves_corners.png)
 
 ## 3. Layout
 
@@ -105,14 +109,17 @@ LVS. The picture comes from `make layout-plot`.
 | `make layout` | build/gds/lna_core.gds from layout/lna_core.py |
 | `make rules` | LU.b and the wide-line spacing rules on the drawn core, by the project's own script |
 | `make tables` | the npn13G2 and sg13_hv tables from ngspice |
-| `make plots`, `make layout-plot` | doc/curves_tt.png and doc/layout.png |
+| `make plots`, `make layout-plot` | doc/curves_corners.png and doc/layout.png |
+| `make model` | build/models/lna.osdi from models/lna.va, by OpenVAF |
+| `make model-fit`, `make two-tone`, `make trim-sweep` | the model bench at the four corners, then the model alone: S-parameters against the transistors, the two-tone sweep and the trim-code sweep, with records in build/sweeps and the plots doc/model_fit.png, doc/two_tone.png and doc/trim_sweep.png, outside CI |
+| `make two-tone-transistors` | the transistors' own two-tone sweep at 4 GHz at tt and slow_cold (records/records.toml), outside CI |
 | `make crossings` | every bench once at the five crossings of crossings/crossings.toml, outside CI |
 
 On a fresh machine `make` and `make test` set themselves up: the Makefile
-makes a Python environment under build/venv with numpy, pytest, matplotlib
-and klayout from PyPI and the project's own package. The machine must
-provide ngspice, KLayout, Magic, Netgen, signoff and the IHP SG13G2 kit
-under PDK_ROOT. `.ci/run` checks those tools, installs make from Debian
+makes a Python environment under build/venv with numpy, scipy,
+scikit-rf, pytest, matplotlib and klayout from PyPI and the project's own
+package. The machine must provide ngspice, OpenVAF, KLayout, Magic,
+Netgen, signoff and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` checks those tools, installs make from Debian
 where it is missing and calls `make test`.
 
 One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-24) took
@@ -131,4 +138,12 @@ project's benches and rows in signoff/pufstacklna.toml; the drawn core has
 its own configuration, signoff/lna_core.toml. Every row or part that is not
 met or not built yet stands in signoff/pending, which CI prints; while it
 holds a row, the verdict of signoff/pufstacklna.toml is `SIGNOFF OPEN` at
-best.
+best. The list is empty now. The stretch rows for the noise figure (4 dB)
+and IIP3 (-5 dBm) miss at slow_hot, by 0.14 dB and 0.09 dB, and gate
+nothing.
+
+Three planted faults, each a patch in tests/faults/ that signoff applies to
+a copy, show that the rows catch the slips they guard. A gate coil Lg typed
+6.64n for 0.664n fails `s11_max`; a degeneration coil Le2 typed 0.0446n for
+0.446n fails the model's `iip3` (-15.2 dBm at fast_cold); a pair of PMOS
+mirror fingers drawn on the wrong output fails LVS of the drawn core.
