@@ -420,6 +420,9 @@ is unilateral: the input admittance Y11, the forward admittance Y21 and the
 output admittance Y22 are each a constant, a capacitance and five
 second-order sections, fitted by vector fitting to the transistors'
 S-parameters from 1.5 to 14 GHz and held within 2% from 3.1 to 10.6 GHz.
+The input and output admittances must stay stable when closed by 50 ohm;
+where a fit over 1.5 to 14 GHz does not, the fit drops its capacitance
+term and widens its range, up to 0.1 to 20 GHz.
 A cubic term compresses the voltage that drives Y21, the trim code sets
 the supply current and scales Y21 by a power of the core current, and an
 input-referred noise voltage follows the noise figure that .noise gives.
@@ -432,8 +435,10 @@ trim procedure picks, the S-parameters at that code from 0.1 to 20 GHz,
 S21 at 6 GHz at codes 0 and 15, .noise over the band, and a two-tone run
 at 4.0 and 4.1 GHz with -30 dBm in each tone, from which the cubic term
 takes the transistors' third-order intercept. It writes the card
-lna_model.inc into its run folder and checks the model against the
-transistors. To use the model in a deck:
+lna_model.inc into its run folder, runs the model's S21 at 6 GHz, its
+.noise and its two-tone at the same tones, and prints the rows
+``model_s21`` and ``iip3`` beside the transistors' figures. A bench run at
+one corner takes 47 to 61 s of CPU. To use the model in a deck:
 
 ::
 
