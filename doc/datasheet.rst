@@ -286,22 +286,23 @@ range. At the five crossings of the specification's ranges, run outside CI
 
 The curves below show S21, S11, S22 and the noise figure over the band at
 the four CI corners, each at the code that the trim procedure picks. They
-come from ``make plots``: the sparam and noise benches on the extracted
-core.
+come from ``make plots`` on 2026-12-24: the sparam and noise benches on
+the extracted core.
 
 .. image:: curves_corners.png
 
 The trim sweep below gives S21 at 6 GHz and the core current at each of the
 16 codes on the model, whose card the model bench fitted at each corner;
-the circles mark the fitted codes (``make trim-sweep``, build/sweeps).
+the circles mark the fitted codes (``make trim-sweep`` on 2026-12-24,
+record in build/sweeps).
 
 .. image:: trim_sweep.png
 
 The two-tone sweep below runs two tones 100 MHz apart on the model at
 4 GHz and at the band's edges, from -40 to 0 dBm per tone; the intercepts
 come from the slope-1 and slope-3 lines fitted from -40 to -25 dBm
-(``make two-tone``). Above about -10 dBm per tone the model's cubic term
-has no physical meaning.
+(``make two-tone`` on 2026-12-24). Above about -10 dBm per tone the
+model's cubic term has no physical meaning.
 
 .. image:: two_tone.png
 
@@ -334,9 +335,9 @@ products, are given in the table below in dBm.
      - 6.78
 
 The transistors' own two-tone sweep at 4.0 and 4.1 GHz on the extracted
-core, outside CI (``make two-tone-transistors``), checks the model's cubic
-term; the table below sets it beside the model over the same powers and
-beside the model bench's single point at -30 dBm, in dBm.
+core, outside CI (``make two-tone-transistors`` on 2026-12-24), checks the
+model's cubic term; the table below sets it beside the model over the same
+powers and beside the model bench's single point at -30 dBm, in dBm.
 
 .. list-table::
    :header-rows: 1
@@ -362,8 +363,8 @@ two tones' peak current reaches Q3's bias. The compression row's single
 tone at -18 dBm carries less peak current than two tones of -20 dBm each.
 
 The model against the transistors over 1 to 14 GHz is shown below
-(``make model-fit``); from 3.1 to 10.6 GHz the two differ by 0.026 dB at
-most in S21, 0.030 dB in S11 and 0.038 dB in S22.
+(``make model-fit`` on 2026-12-24); from 3.1 to 10.6 GHz the two differ by
+0.026 dB at most in S21, 0.030 dB in S11 and 0.038 dB in S22.
 
 .. image:: model_fit.png
 

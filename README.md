@@ -119,15 +119,16 @@ On a fresh machine `make` and `make test` set themselves up: the Makefile
 makes a Python environment under build/venv with numpy, scipy,
 scikit-rf, pytest, matplotlib and klayout from PyPI and the project's own
 package. The machine must provide ngspice, OpenVAF, KLayout, Magic,
-Netgen, signoff and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` checks those tools, installs make from Debian
-where it is missing and calls `make test`.
+Netgen, signoff and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` checks
+those tools, installs make from Debian where it is missing and calls
+`make test`.
 
 One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-24) took
-793 s of wall time for `make test` on 8 cores, 89 minutes of CPU, of which
-`signoff run signoff/pufstacklna.toml` took 729 s and
-`signoff run signoff/lna_core.toml` about 50 s. Its verdicts were
-`SIGNOFF PASS` for lna_core and `SIGNOFF OPEN` for pufstacklna, with the
-two model rows open (section 5).
+1136 s of wall time for `make test` on 8 cores, of which
+`signoff run signoff/pufstacklna.toml` took 983 s for its rows and 76 s for
+its two planted faults, and `signoff run signoff/lna_core.toml` about 60 s.
+Its verdicts were `SIGNOFF PASS` for lna_core and for pufstacklna. `make`
+in a fresh clone with an empty HOME took 5.5 minutes, 25 minutes of CPU.
 
 ## 5. Sign-off
 
