@@ -124,9 +124,10 @@ those tools, installs make from Debian where it is missing and calls
 `make test`.
 
 One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-24) took
-1136 s of wall time for `make test` on 8 cores, of which
-`signoff run signoff/pufstacklna.toml` took 983 s for its rows and 76 s for
-its two planted faults, and `signoff run signoff/lna_core.toml` about 60 s.
+1096 s of wall time for `make test` on 8 cores and 125 minutes of CPU, of
+which `signoff run signoff/pufstacklna.toml` took 939 s for its rows and
+74 s for its two planted faults, and `signoff run signoff/lna_core.toml`
+about 60 s.
 Its verdicts were `SIGNOFF PASS` for lna_core and for pufstacklna. `make`
 in a fresh clone with an empty HOME took 5.5 minutes, 25 minutes of CPU.
 
