@@ -18,6 +18,7 @@ LAYER = {
     "Metal4":      (50, 0),
     "Metal5":      (67, 0),
     "TopMetal1":   (126, 0),
+    "TopMetal2":   (134, 0),
     "NWell":       (31, 0),
     "ThickGateOx": (44, 0),
 }
@@ -117,9 +118,16 @@ class Canvas:
             pins[metal] = sorted(boxes, key=lambda b: (b.center().y, b.center().x))
         return Device(instance, pins, cell.dbbox().transformed(local))
 
-    def via(self, bottom, top, x, y, columns=1, rows=1, top_columns=1, top_rows=1):
+    def via(self, bottom, top, x, y, columns=1, rows=1, top_columns=1, top_rows=1,
+            top2_columns=1, top2_rows=1, current=None):
+        """A via_stack PCell centred at (x, y). With current (mA) every cut
+        level is checked against the kit's limit per cut."""
         params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
-                  "vt1_columns": top_columns, "vt1_rows": top_rows}
+                  "vt1_columns": top_columns, "vt1_rows": top_rows,
+                  "vt2_columns": top2_columns, "vt2_rows": top2_rows}
+        if current is not None:
+            check_cuts(bottom, top, columns * rows, top_columns * top_rows,
+                       top2_columns * top2_rows, current, self.absolute(x, y))
         cell = self.pcell("via_stack", params)
         x, y = snap(x), snap(y)
         local = pya.DCplxTrans(1.0, 0, False, pya.DVector(x, y))
@@ -133,3 +141,45 @@ class Canvas:
             for metal in order[first:last]:
                 self.rect(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         return cell.dbbox().transformed(local)
+
+    # ---- current-carrying wires ---------------------------------------------
+    def strap(self, layer, x1, y1, x2, y2, current, note=""):
+        """A straight strap carrying current (mA) along its longer side; its
+        width is checked against the kit's DC limit and it is listed in
+        STRAPS for the layout's table."""
+        width = min(abs(x2 - x1), abs(y2 - y1))
+        length = max(abs(x2 - x1), abs(y2 - y1))
+        limit = DENSITY_MA_PER_UM[layer] * width
+        where = self.absolute(min(x1, x2), min(y1, y2))
+        if current > limit:
+            raise ValueError("%s strap at %s: %.2f mA over its %.2f mA (%.2f um)"
+                             % (layer, where, current, limit, width))
+        STRAPS.append((note, layer, width, length, current, limit))
+        self.rect(layer, x1, y1, x2, y2)
+
+
+# ------------------------------------------------------------------------------
+# Current density
+# ------------------------------------------------------------------------------
+# The kit's tech LEF, DC average: per um of width, or per cut.
+DENSITY_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0,
+                     "Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
+CUT_MA = {"via": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+STRAPS = []
+
+
+def check_cuts(bottom, top, cuts, top_cuts, top2_cuts, current, where):
+    """Every cut level of a stack from bottom to top carries current (mA)."""
+    first, last = STACK.index(bottom), STACK.index(top)
+    for level in range(first, last):
+        upper = STACK[level + 1]
+        if upper == "TopMetal1":
+            count, per_cut, name = top_cuts, CUT_MA["TopVia1"], "TopVia1"
+        elif upper == "TopMetal2":
+            count, per_cut, name = top2_cuts, CUT_MA["TopVia2"], "TopVia2"
+        else:
+            count, per_cut, name = cuts, CUT_MA["via"], "Via%d" % (level + 1)
+        if current > count * per_cut:
+            raise ValueError("%s at %s: %.2f mA through %d cuts of %.1f mA"
+                             % (name, where, current, count, per_cut))

@@ -2,10 +2,11 @@
 # lna_core.py  drawn core from the kit's KLayout PCells
 # ==============================================================================
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-# layout/lna_core.py -rd out=build/gds/lna_core.gds (make layout). With
-# -rd cell=bias it draws the bias block alone, labelled with bias's ports.
+# layout/lna_core.py -rd out=build/gds/lna_core.gds (make layout).
 # One function per block; every device's size is written where it is placed,
-# as in circuit/*.sp. Lengths in um.
+# as in circuit/*.sp, and every strap and via array that carries a branch
+# current is drawn with that current (mA), which canvas.py checks against the
+# kit's limits. Lengths in um, currents at the nominal code, tt.
 
 import os
 import sys
@@ -14,7 +15,7 @@ import pya
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from canvas import Canvas, snap  # noqa: E402
+from canvas import STRAPS, Canvas, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Rows of small devices
@@ -219,7 +220,7 @@ def pmos_mirror(canvas):
 
 
 # ==============================================================================
-# Bias: VB2 divider and VB3 reference
+# Bias: VB2 divider
 # ==============================================================================
 DIVIDER_PITCH = 2.6
 
@@ -243,25 +244,6 @@ def divider(canvas):
     return {"VDD": (0.5, base + 8.77), "VB2": (1.8, base - 0.28)}
 
 
-def vb3_reference(canvas):
-    """xdiode3 npn13G2 Nx=1 over xemitter3 rppd 2u x 11.34u to VSS."""
-    canvas.place("npn13G2", {"Nx": 1}, 0, 0)
-    # collector and base joined round the left side
-    canvas.rect("Metal1", -0.975, -1.26, -4.4, -1.02)
-    canvas.rect("Metal1", -4.4, -1.26, -3.8, 1.25)
-    canvas.rect("Metal1", -4.4, 1.01, -0.925, 1.25)
-    # emitter on Metal2 to the resistor's upper head
-    canvas.rect("Metal2", -0.925, -0.785, 7.3, 0.77)
-    resistor_y = -12.0
-    canvas.place("rppd", {"w": "2u", "l": "11.34u", "b": 0}, 6.0, resistor_y)
-    head = resistor_y + 11.34 + 0.28
-    canvas.via("Metal1", "Metal2", 7.0, head, columns=3)
-    tie = canvas.frame(-1.0, resistor_y - 2.0)
-    tie_rail(tie, 0.0, 10.0, "ptap1")
-    canvas.rect("Metal1", 6.02, resistor_y - 2.0 + RAIL_TOP - 0.05, 7.98, resistor_y - 0.13)
-    return {"VB3": (-4.1, 0.0)}
-
-
 # ==============================================================================
 # MIM capacitors
 # ==============================================================================
@@ -273,7 +255,7 @@ TAB_LENGTH  = 6.0
 LANDING_Y   = -4.5
 
 
-def cap_row(canvas, caps):
+def cap_row(canvas, caps, drop_y=None):
     """caps: [(side, top net, bottom net[, slot]), ...], left to right; a
     slot, when given, is the room the cap takes along the row, so that a
     smaller cap moves nothing after it.
@@ -300,6 +282,11 @@ def cap_row(canvas, caps):
             finger = snap(x + side * 0.2)
             canvas.rect("Metal5", finger - 1.2, LANDING_Y - 1.0, finger + 1.2, 0)
             canvas.via("Metal1", "Metal5", finger, LANDING_Y, columns=3, rows=3)
+            if drop_y is not None:
+                # the plate's own return to the VSS grid, 1.64 um off the plates
+                canvas.via("Metal5", "TopMetal2", finger, drop_y, top_columns=2, top_rows=2,
+                           top2_columns=2, top2_rows=2)
+                points.setdefault("VSS drop", []).append((finger, drop_y))
         else:
             # plate out to the right side, stack to Metal4
             canvas.rect("Metal5", x + side, side / 2 - 2.0, x + side + 2.4, side / 2 + 2.0)
@@ -315,9 +302,12 @@ def cap_row(canvas, caps):
 # ==============================================================================
 # Bias block
 # ==============================================================================
-# DAC, PMOS mirror, VB2 divider and VB3 reference in one strip, with the bias
-# capacitors in a row over it. Returns the block's nets for the core.
+# DAC, PMOS mirror and VB2 divider in one strip, with the bias capacitors in a
+# row over it. VB3's reference sits with re3 in the RF strip. Returns the
+# block's nets for the core.
 BIAS_CAP_Y = 52.0
+BIAS_RIGHT = 443.44         # VSS Metal1 riser at the strip's right end
+VB3_X      = 350.0          # VB3 riser to Q3's base band
 
 
 def bias(canvas):
@@ -328,17 +318,17 @@ def bias(canvas):
     pmos_straps = pmos_mirror(canvas.frame(pmos_x, pmos_y))
     divider_x = pmos_x + PMOS_WIDTH + 6.0
     divider_points = divider(canvas.frame(divider_x, 4.0))
-    reference_x, reference_y = divider_x + 45.0, 20.0
-    reference_points = vb3_reference(canvas.frame(reference_x, reference_y))
 
     caps, caps_width = cap_row(canvas.frame(dac_x, BIAS_CAP_Y), [
         (75, "VB1", "VSS"),             # xcap1a, largest MIM (MIM.g), 8.4 pF
         (75, "VB1", "VSS"),             # xcap1b
         (75, "VB1", "VSS"),             # xcap1c
         (58, "VB3", "VSS"),             # xcap3a, 5 pF
-        (58, "VB3", "VSS"),             # xcap3b
-        (58, "VB2", "VSS")])            # xcap2
+        (57.68, "VC3F", "VSS", 62.0),   # xcvc3d (buffer.sp); xcap3b sits by Q3
+        (58, "VB2", "VSS")], drop_y=-3.8)  # xcap2
     landing = BIAS_CAP_Y + LANDING_Y
+    for x, y in caps["VSS drop"][:3]:
+        canvas.rect("TopMetal2", dac_x + x - 3.0, 40.0, dac_x + x + 3.0, BIAS_CAP_Y + y + 1.5)
 
     # pins of the DAC
     for net in ["IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]:
@@ -360,21 +350,26 @@ def bias(canvas):
     canvas.hwire("Metal4", dac_x + caps["VB1"][0][0] - 0.2, x_vb1 + 0.2, y_vb1, WIRE)
     for x, _ in caps["VB1"]:
         canvas.vwire("Metal4", dac_x + x, y_vb1 - 0.2, landing, WIRE)
-    nets["VB1"] = ("Metal4", dac_x + caps["VB1"][0][0], y_vb1)
+    # L2 returns to VB1 here: the three plates joined on TopMetal1 and a pad
+    # on the middle one, so that the ladder's shunt current meets 25 pF and
+    # not the riser to the diodes
+    for x in [84.0, 163.0]:
+        canvas.rect("TopMetal1", dac_x + x - 0.8, BIAS_CAP_Y + 15.0, dac_x + x + 4.8,
+                    BIAS_CAP_Y + 60.0)
+    x_pad, y_pad = snap(dac_x + 79.0 + 37.5), BIAS_CAP_Y + 37.5
+    canvas.via("TopMetal1", "TopMetal2", x_pad, y_pad, top2_columns=3, top2_rows=3)
+    canvas.rect("TopMetal2", x_pad - 4.0, y_pad - 4.0, x_pad + 4.0, y_pad + 4.0)
+    nets["VB1"] = ("TopMetal2", x_pad, y_pad)
 
-    # VB3: mirror to caps and reference on Metal3 at y 44.5
+    # VB3: mirror to caps on Metal3 at y 44.5, on to the RF strip at x 350
     y_vb3 = landing - 3.0
     x_vb3 = pmos_x + pmos_straps["VB3"]
-    x_reference = reference_x + reference_points["VB3"][0]
     canvas.vwire("Metal4", x_vb3, pmos_y + 2 * PMOS_ROW, y_vb3 + 0.2, WIRE)
-    canvas.hwire("Metal3", x_vb3 - 0.2, x_reference + 0.2, y_vb3, WIRE)
+    canvas.hwire("Metal3", x_vb3 - 0.2, VB3_X + 0.2, y_vb3, WIRE)
     canvas.via("Metal3", "Metal4", x_vb3, y_vb3)
     for x, _ in caps["VB3"]:
         canvas.vwire("Metal4", dac_x + x, y_vb3 - 0.2, landing, WIRE)
         canvas.via("Metal3", "Metal4", dac_x + x, y_vb3)
-    canvas.via("Metal3", "Metal4", x_reference, y_vb3)
-    canvas.vwire("Metal4", x_reference, reference_y, y_vb3, WIRE)
-    canvas.via("Metal1", "Metal4", x_reference, reference_y)
     nets["VB3"] = ("Metal3", x_vb3 + 3.0, y_vb3)
 
     # VDD: mirror to the divider on Metal3 at y 43.5
@@ -388,7 +383,6 @@ def bias(canvas):
     canvas.via("Metal3", "Metal4", x_top, y_vdd)
     canvas.vwire("Metal4", x_top, y_top, y_vdd, WIRE)
     canvas.via("Metal1", "Metal4", x_top, y_top)
-    nets["VDD"] = ("Metal1", pmos_x + 10.0, pmos_y + (RAIL_BOTTOM + RAIL_TOP) / 2)
 
     # VB2: divider to its cap
     x_cap2 = dac_x + caps["VB2"][0][0]
@@ -399,19 +393,26 @@ def bias(canvas):
     canvas.via("Metal1", "Metal4", x_vb2, y_vb2)
     nets["VB2"] = ("Metal4", x_cap2, landing - 8.0)
 
-    # VSS: DAC rail, divider and reference rails, cap channel rail
+    # VSS: DAC rail, divider rail, cap channel rail
     rail_y = dac_y + 3.6 + (RAIL_BOTTOM + RAIL_TOP) / 2
     canvas.rect("Metal1", 1.0, rail_y - 0.8, 2.6, landing + 0.95)
     canvas.rect("Metal1", 1.0, landing - 0.95, dac_x + 1.0, landing + 0.95)
     canvas.rect("Metal1", 1.0, rail_y - 0.95, dac_x + 1.0, rail_y + 0.95)
-    canvas.rect("Metal1", divider_x + 36.0, 4.0 + RAIL_BOTTOM, reference_x,
-                reference_y - 14.0 + RAIL_TOP)
-    right = reference_x + 11.0
+    right = BIAS_RIGHT
+    canvas.rect("Metal1", divider_x + 36.0, 4.0 + RAIL_BOTTOM, right + 1.6, 4.0 + RAIL_TOP)
     canvas.rect("Metal1", right, 4.0 + RAIL_BOTTOM, right + 1.6, landing + 0.95)
-    canvas.rect("Metal1", reference_x + 8.0, reference_y - 14.0 + RAIL_BOTTOM, right + 1.6,
-                reference_y - 14.0 + RAIL_TOP)
     canvas.rect("Metal1", dac_x + caps_width, landing - 0.95, right + 1.6, landing + 0.95)
-    nets["VSS"] = ("Metal1", 1.8, rail_y)
+
+    # supply drops from the TopMetal2 grid: VSS onto the DAC rail, VDD onto
+    # the mirror's three rails (0.1 and 0.5 mA; one cut a level would do)
+    for x in [40.0, 100.0, 160.0, 220.0]:
+        canvas.via("Metal1", "TopMetal2", x, rail_y, columns=2, rows=2, current=0.1)
+    for row in range(3):
+        y = pmos_y + row * PMOS_ROW + (RAIL_BOTTOM + RAIL_TOP) / 2
+        for x in [pmos_x + 20.0, pmos_x + 60.0, pmos_x + 100.0]:
+            canvas.via("Metal1", "TopMetal2", x, y, columns=2, rows=2, current=0.5 / 3)
+    nets["VSS"] = ("TopMetal2", 20.0, 10.0)
+    nets["VDD"] = ("TopMetal2", pmos_x + 60.0, 10.0)
     return nets
 
 
@@ -421,15 +422,22 @@ def bias(canvas):
 # In the strip's frame the devices' centre line is y = 0. Collector and base
 # bars reach Metal3 bands through short Metal1 exits, so that no other metal
 # runs beside the emitter's Metal2 bar; emitters are joined on a Metal4 band
-# over that bar. Vias on the bars themselves doubled the base-emitter wire
-# capacitance. Collector feeds cross the rows on Metal5.
+# over that bar. Each band is fed near its centre from a port pad on
+# TopMetal2, where its coil lands, so that no band carries more than half its
+# row's current.
 RF_Y    = 268.0             # centre line in the core
-BAND_C  = (2.5, 3.7)
-BAND_B  = (-3.7, -2.1)
-BAND_E  = (-0.55, 0.55)     # on Metal4
-C_MID   = 3.1
+BAND_C  = (2.5, 5.5)        # Metal3, 3 um, 6 mA
+BAND_B  = (-3.7, -2.1)      # Metal3, base current only
+BAND_E  = (-1.6, 1.9)       # Metal4, 3.5 um, 7 mA
+C_MID   = 4.0
 B_MID   = -2.9
+E_MID   = 0.15
+E_PLATE = (-1.7, 2.2)       # Metal5 over the emitter bands
 VB2_Y   = -7.5              # VB2 under the rows
+PAD     = 8.0               # port pads on TopMetal2, 3 x 3 TopVia2
+Q1_MIDDLE = 87.5
+Q2_MIDDLE = 235.65
+Q3_MIDDLE = 347.0
 
 
 def columns(width):
@@ -460,10 +468,32 @@ def bands(canvas, x1, x2, kinds):
         canvas.rect("Metal4" if kind == "E" else "Metal3", x1, y1, x2, y2)
 
 
+def emitter_plate(canvas, xs, nx):
+    """Metal5 over a row's emitter band, joined over each device, so that the
+    band's 5.5 mA reaches its centre pad on two metals (0.04 ohm/sq)."""
+    width = 1.85 * (nx - 1) + 1.4
+    canvas.strap("Metal5", xs[0] - 0.7, E_PLATE[0], xs[-1] + width - 0.7, E_PLATE[1], 2.75,
+                 "emitter plate, each half")
+    for x in xs:
+        canvas.via("Metal4", "Metal5", x + width / 2 - 0.7, sum(BAND_E) / 2,
+                   columns=columns(width - 1.0), rows=7, current=0.92)
+
+
+def pad(canvas, bottom, x, y, current, columns=8, rows=8, top_columns=5, top_rows=5):
+    """Port pad on TopMetal2 over a via stack from bottom, centred at (x, y).
+    The coil lands here, so every cut level is an array: an emitter pad's
+    resistance shows at the base multiplied by beta, as a capacitance."""
+    canvas.via(bottom, "TopMetal2", x, y, columns=columns, rows=rows, top_columns=top_columns,
+               top_rows=top_rows, top2_columns=3, top2_rows=3, current=current)
+    canvas.rect("TopMetal2", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    return ("TopMetal2",) + canvas.absolute(x, y)
+
+
 def reference_diodes(canvas, left, right):
     """xdiode1a and xdiode1b of bias.sp (npn13G2 Nx=1) in the middle of Q1's
     row: collector and base joined on the outer side, emitters to a tie
-    between them. Returns the VB1 point on Metal4."""
+    between them and down to the channel's tie rail, where their own stack
+    meets the VSS grid beside E1's pad. Returns the VB1 point on Metal4."""
     for x, side in [(left, -1), (right, 1)]:
         canvas.place("npn13G2", {"Nx": 1}, x, 0)
         outer = x + side * 4.1
@@ -474,7 +504,9 @@ def reference_diodes(canvas, left, right):
         canvas.rect("Metal1", x - side * 0.2, -0.5, (left + right) / 2 - side * 0.9, 0.5)
     middle = (left + right) / 2
     canvas.place("ptap1", {"w": "2u", "l": "2u"}, middle - 1.0, -1.0)
-    canvas.rect("Metal1", middle - 0.93, -8.6, middle + 0.93, 0.97)
+    # 0.22 mA of diode current, 1.86 um Metal1
+    canvas.strap("Metal1", middle - 0.93, CHANNEL_RAIL[0] - RF_Y, middle + 0.93, 0.97, 0.22,
+                 "VB1 diodes to their tie")
     canvas.hwire("Metal4", left - 4.3, right + 4.3, -4.6, WIRE)
     return middle, -4.6
 
@@ -484,7 +516,7 @@ def reference_diodes(canvas, left, right):
 # ==============================================================================
 
 def stack(canvas):
-    """Q1 and Q2 rows, rb2. canvas: the RF strip's frame."""
+    """Q1 and Q2 rows, rpk and rb2. canvas: the RF strip's frame."""
     points = {}
     # Q1: xq1a..c, xq1d..f npn13G2 Nx=9, the VB1 diodes in the middle
     q1 = [15.5, 38.0, 60.5, 100.0, 122.5, 145.0]
@@ -492,9 +524,8 @@ def stack(canvas):
         npn(canvas, x, 9)
     points["VB1"] = reference_diodes(canvas, 82.5, 92.5)
     q1_right = q1[-1] + 15.775
-    bands(canvas, q1[0] - 0.975, q1_right, "C")
-    bands(canvas, 0.0, q1_right, "BE")
-    points["C1"] = (q1_right, C_MID)
+    bands(canvas, q1[0] - 0.975, q1_right, "CBE")
+    emitter_plate(canvas, q1, 9)
 
     # Q2: xq2a..f npn13G2 Nx=9
     q2 = [172.0 + 22.5 * index for index in range(6)]
@@ -502,15 +533,19 @@ def stack(canvas):
         npn(canvas, x, 9)
     q2_right = q2[-1] + 15.775
     bands(canvas, q2[0] - 0.975, q2_right, "CE")
-    points["C2"] = (q2_right, C_MID)
-    points["E2"] = (q2_right - 1.0, 0.0)
+    emitter_plate(canvas, q2, 9)
 
-    # rpk rppd 24u x 0.55u over Q2's collector band, PK above
-    x, y = 200.0, 5.0
+    # rpk rppd 24u x 0.55u over Q2's collector band, centred; the stack's
+    # 5.5 mA enters at PK, crosses the resistor and leaves both ways along C2
+    x, y = Q2_MIDDLE - 12.0, 6.5
     canvas.place("rppd", {"w": "24u", "l": "0.55u", "b": 0}, x, y)
-    canvas.via("Metal1", "Metal3", x + 12.0, y - 0.28, columns=columns(23.9))
+    canvas.via("Metal1", "Metal3", x + 12.0, y - 0.28, columns=columns(23.9), current=5.5)
     canvas.rect("Metal3", x, BAND_C[1] - 0.1, x + 24.0, y - 0.15)
-    points["PK"] = (x + 12.0, y + 0.55 + 0.28)
+    canvas.rect("Metal1", x + 0.02, y + 0.68, x + 23.98, y + 3.4)
+    canvas.via("Metal1", "TopMetal2", x + 12.0, y + 2.2, columns=24, rows=3, top_columns=20,
+               top_rows=1, top2_columns=10, current=5.5)
+    canvas.rect("TopMetal2", x, y + 0.6, x + 24.0, y + 3.8)
+    points["PK"] = ("TopMetal2",) + canvas.absolute(x + 12.0, y + 2.2)
 
     # rb2 rppd 1u x 7.5u, VB2 above, B2 below
     x, y = 306.0, -3.75
@@ -519,7 +554,6 @@ def stack(canvas):
     canvas.via("Metal1", "Metal4", x + 0.5, y + 7.78)
     bands(canvas, q2[0] - 0.975, x + 1.1, "B")
     canvas.rect("Metal3", x - 0.1, y - 0.5, x + 1.1, BAND_B[1])
-    points["B2"] = (q2[0], B_MID)
     canvas.vwire("Metal4", x + 0.5, VB2_Y - 0.2, y + 7.78, WIRE)
     canvas.via("Metal3", "Metal4", x + 0.5, VB2_Y)
     points["VB2"] = (x + 0.5, VB2_Y)
@@ -531,18 +565,15 @@ def stack(canvas):
 # ==============================================================================
 
 def buffer(canvas):
-    """Q3 row, the floor devices and re3. canvas: the RF strip's frame."""
+    """Q3 row, the floor devices, re3 and VB3's reference on one star point.
+    canvas: the RF strip's frame."""
     points = {}
     # Q3: xq3a..c npn13G2 Nx=8
     q3 = [320.0, 340.65, 361.3]
     for x in q3:
         npn(canvas, x, 8)
     q3_right = q3[-1] + 13.925
-    bands(canvas, q3[0] - 0.975, q3_right, "CB")
-    canvas.rect("Metal4", 314.27, BAND_E[0], q3_right, BAND_E[1])
-    points["C3"] = (q3_right, C_MID)
-    points["VB3"] = (q3[0], B_MID)
-    points["E3"] = (314.47, 0.0)
+    bands(canvas, q3[0] - 0.975, q3_right, "CBE")
 
     # xfloora, b npn13G2 Nx=8: collector VC3F, base FLOOR, emitter E3FEED
     floor = [382.0, 402.65]
@@ -550,24 +581,57 @@ def buffer(canvas):
         npn(canvas, x, 8)
     floor_right = floor[-1] + 13.925
     bands(canvas, floor[0] - 0.975, floor_right, "CB")
-    points["VC3F"] = (floor_right, C_MID)
     points["FLOOR"] = (394.0, B_MID)
 
     # re3 rppd 4u x 0.652u, drawn 0.65u: the PCell puts both ends of the body
-    # on the 5 nm grid only for a length on it (LVS allows 1%)
-    xr, yr = 421.5, -0.93
+    # on the 5 nm grid only for a length on it (LVS allows 1%). E3FEED's
+    # 4.8 mA enters its upper head from the floor devices' emitter band.
+    xr, yr = 420.0, -0.93
     canvas.place("rppd", {"w": "4u", "l": "0.65u", "b": 0}, xr, yr)
-    canvas.via("Metal1", "Metal4", xr + 2.0, 0.0, columns=5)
-    canvas.rect("Metal1", xr + 0.02, -8.6, xr + 3.98, yr - 0.13)
     canvas.rect("Metal4", floor[0] - 0.925, BAND_E[0], xr + 4.0, BAND_E[1])
-    points["E3FEED"] = (xr + 2.0, 0.0)
+    canvas.rect("Metal1", xr + 0.02, yr + 0.78, xr + 3.98, 1.75)
+    canvas.via("Metal1", "Metal4", xr + 2.0, 0.85, columns=9, rows=4, current=4.8)
+    points["E3FEED"] = pad(canvas, "Metal4", xr + 2.0, E_MID, 4.8, rows=7)
+
+    # star: re3's lower head and xemitter3's lower head on one Metal2 plate,
+    # which alone meets the VSS grid; 5 mA, Metal2 4 um (8 mA)
+    star_y = -14.5
+    canvas.rect("Metal1", xr + 0.02, -4.5, xr + 3.98, yr - 0.13)
+    canvas.via("Metal1", "Metal2", xr + 2.0, -3.0, columns=9, rows=6, current=4.8)
+    canvas.strap("Metal2", xr, star_y - 2.0, xr + 4.0, -1.6, 4.8, "re3 to the star")
+    # the star's stack stands clear of xcvc3d's plate (MIM.d)
+    canvas.rect("Metal2", xr, star_y - 2.0, xr + 27.0, star_y + 1.5)
+    canvas.via("Metal2", "TopMetal2", xr + 24.0, star_y, columns=10, rows=4, top_columns=3,
+               top_rows=2, top2_columns=2, current=5.0)
+    points["VSS"] = ("TopMetal2",) + canvas.absolute(xr + 24.0, star_y)
+
+    # xemitter3 rppd 2u x 11.34u, lower head on the star
+    xe, ye = 430.0, -14.0
+    canvas.place("rppd", {"w": "2u", "l": "11.34u", "b": 0}, xe, ye)
+    canvas.rect("Metal1", xe + 0.02, ye - 1.5, xe + 1.98, ye - 0.13)
+    canvas.via("Metal1", "Metal2", xe + 1.0, ye - 0.8, columns=4, rows=2, current=0.21)
+    # substrate tie beside it
+    canvas.place("ptap1", {"w": "2u", "l": "2u"}, xe + 4.0, ye - 3.5)
+    canvas.rect("Metal1", xe + 0.02, ye - 3.5, xe + 6.0, ye - 1.5)
+
+    # xdiode3 npn13G2 Nx=1: collector and base joined round the left side,
+    # emitter on Metal2 to xemitter3's upper head
+    xd, yd = 440.0, -2.4
+    canvas.place("npn13G2", {"Nx": 1}, xd, yd)
+    canvas.rect("Metal1", xd - 0.975, yd - 1.26, xd - 4.4, yd - 1.02)
+    canvas.rect("Metal1", xd - 4.4, yd - 1.5, xd - 3.8, yd + 1.25)
+    canvas.rect("Metal1", xd - 4.4, yd + 1.01, xd - 0.925, yd + 1.25)
+    canvas.rect("Metal2", xe - 0.3, yd - 0.2, xd, yd + 0.7)
+    canvas.via("Metal1", "Metal2", xe + 1.0, ye + 11.62)
+    canvas.via("Metal1", "Metal3", xd - 4.1, yd - 1.3)
+    points["VB3"] = (xd - 4.1, yd - 1.3)
     return points
 
 
 def floor_reference(canvas):
     """xfloortop, xfloordiode and xfloorref of buffer.sp, over the 58 um bias
     capacitors. Returns the FLOOR point on Metal3."""
-    # xfloortop rppd 0.5u x 38.7u, turned: VDD on the VDD feed at x 300
+    # xfloortop rppd 0.5u x 38.7u, turned: VDD on the VDD riser at x 300
     x, y = 338.98, 124.0
     canvas.place("rppd", {"w": "0.5u", "l": "38.7u", "b": 0}, x, y, rotation=90)
     canvas.via("Metal1", "Metal4", 300.0, y + 0.25)
@@ -593,175 +657,250 @@ def floor_reference(canvas):
 
 
 def feed(canvas, x, y):
-    """xrfeed rppd 8u x 2.8u (buffer.sp), turned: VC3F left, VDD right."""
+    """xrfeed rppd 8u x 2.8u (buffer.sp), turned: VC3F left, VDD right. Each
+    head takes Q3's 4.8 mA along its 8 um (0.6 mA/um of Metal1) into a stack
+    of 144 cuts a level."""
     length = 2.8
     canvas.place("rppd", {"w": "8u", "l": "%gu" % length, "b": 0}, x, y, rotation=90)
     # turned by 90 degrees the heads lie at x - length - 0.28 and x + 0.28
-    return {"VDD": (x + 0.28, y + 4.0), "VC3F": (x - length - 0.28, y + 4.0)}
+    canvas.rect("Metal1", x + 0.13, y + 0.02, x + 4.5, y + 7.98)
+    canvas.via("Metal1", "TopMetal2", x + 2.5, y + 4.0, columns=8, rows=18, top_columns=2,
+               top_rows=6, top2_rows=3, current=4.8)
+    canvas.rect("Metal1", x - length - 8.5, y + 0.02, x - length - 0.13, y + 7.98)
+    canvas.via("Metal1", "TopMetal1", x - length - 3.0, y + 4.0, columns=8, rows=18,
+               top_columns=2, top_rows=6, current=4.8)
+    return {"VDD": (x + 2.5, y + 4.0), "VC3F": (x - length - 3.0, y + 4.0)}
 
 
 # ==============================================================================
 # Core
 # ==============================================================================
-# Bias strip at the bottom, its capacitors over it, then the supply and VC3F
-# row, the RF capacitors (turned, tabs up) and the RF strip at the top.
+# Bias strip at the bottom, its capacitors over it, then the supply row, the
+# RF capacitors and the RF strip at the top. The RF capacitors sit under the
+# devices they serve, their plates reaching the strip on TopMetal1 (top
+# plates) and Metal5 (bottom plates) across a channel that holds a tie rail
+# and X's strap.
 ROW_SUPPLY_Y = 136.0        # lower edge of the supply row
 ROW_RF_TOP   = 254.38       # upper edge of the RF capacitor row
+CHANNEL_RAIL = (255.45, 257.05)
+X_STRAP      = (257.6, 261.6)
+VB3_LINE     = (261.5, 263.5)   # Metal3, Q3's base band to xcap3b and xdiode3
 PORTS = ["VDD", "VSS", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VB1", "B1", "E1",
          "C1", "X", "CP", "B2", "E2", "PK", "C3", "VC3F", "E3", "E3FEED", "RFOUT"]
+
+# side, top plate, bottom plate, left edge
+RF_CAPS = [
+    (57.68, "X", "VSS", 9.0),           # xcbypa (stack.sp)
+    (15.24, "B1", "E1", 70.68),         # xcbe
+    (36.99, "C1", "CP", 89.92),         # xccpl
+    (57.68, "X", "VSS", 130.91),        # xcbypb
+    (57.68, "C2", "E3", 192.59),        # xcc3a (buffer.sp)
+    (57.68, "C2", "E3", 254.27),        # xcc3b
+    (57.88, "C3", "RFOUT", 315.95),     # xcout
+    (58.0, "VB3", "VSS", 381.83)]       # xcap3b (bias.sp), Q3's base decoupling
+
+
+def tab(canvas, x, y_top, current, note):
+    """TopMetal1 strap 5 um wide from an RF capacitor's top plate up to y_top."""
+    canvas.strap("TopMetal1", x - 2.5, ROW_RF_TOP - 0.8, x + 2.5, y_top, current, note)
+
+
+def band_stack(canvas, x, y, current):
+    """TopMetal1 down to a 3 um Metal3 collector band: 60 cuts, 15 TopVia1."""
+    canvas.via("Metal3", "TopMetal1", x, y, columns=10, rows=6, top_columns=5, top_rows=3,
+               current=current)
+
+
+def rf_row(canvas):
+    """The RF capacitors, their plates to the strip and the ports on them."""
+    ports = {}
+    for side, top, bottom, x in RF_CAPS:
+        canvas.place("cmim", {"w": "%gu" % side, "l": "%gu" % side}, x, ROW_RF_TOP - side)
+        if bottom == "VSS":
+            # plate up to the channel's tie rail
+            # the plate's own return to the VSS grid; xcap3b's, past the
+            # tie rail, inside the grid's corner by re3
+            finger = snap(x + side * (0.8 if top == "VB3" else 0.2))
+            canvas.rect("Metal5", finger - 1.2, ROW_RF_TOP, finger + 1.2, 259.4)
+            if top != "VB3":
+                canvas.via("Metal1", "Metal5", finger, sum(CHANNEL_RAIL) / 2, columns=3, rows=3)
+                canvas.rect("TopMetal2", finger - 4.0, 248.0, finger + 4.0, 261.6)
+            canvas.via("Metal5", "TopMetal2", finger, 258.3, top_columns=2, top_rows=2,
+                       top2_columns=2, top2_rows=2)
+    tie_rail(canvas.frame(0, sum(CHANNEL_RAIL) / 2 - (RAIL_BOTTOM + RAIL_TOP) / 2), 2.0, 418.0,
+             "ptap1")
+
+    # ---- X: both bypass tops on Metal2 and Metal3 straps in the channel ------
+    x_middle = sum(X_STRAP) / 2
+    for metal in ["Metal2", "Metal3"]:
+        canvas.rect(metal, 35.0, X_STRAP[0], 162.5, X_STRAP[1])
+    for x in [37.84, 159.75]:
+        canvas.strap("TopMetal1", x - 2.5, ROW_RF_TOP - 0.8, x + 2.5, X_STRAP[1], 0.0, "X tab")
+        canvas.via("Metal2", "TopMetal1", x, x_middle, columns=8, rows=8, top_columns=5,
+                   top_rows=5)
+    ports["X"] = pad(canvas, "TopMetal1", 159.75, x_middle, 0.0)
+
+    # ---- Q1: B1 and E1 from xcbe, C1 from xccpl, CP at xccpl's bottom ---------
+    # B1: the base band widened under its stack, clear of the X strap
+    b_band = RF_Y + B_MID
+    canvas.rect("Metal3", 70.0, X_STRAP[1] + 0.7, 77.3, RF_Y + BAND_B[1])
+    tab(canvas, 74.0, RF_Y + BAND_B[1], 0.0, "B1 tab")
+    canvas.via("Metal3", "TopMetal1", 74.0, 264.0, columns=8, rows=8, top_columns=5,
+               top_rows=3)
+    ports["B1"] = pad(canvas, "TopMetal1", 74.0, x_middle, 0.0)
+    # E1: Q1's 5.5 mA from the plate's centre down to xcbe and up to the pad
+    canvas.strap("Metal5", 80.0, ROW_RF_TOP, 86.3, RF_Y + E_PLATE[0] + 0.1, 5.5,
+                 "E1 from xcbe")
+    ports["E1"] = pad(canvas, "Metal5", Q1_MIDDLE, RF_Y + E_MID, 5.5)
+    c_band = RF_Y + C_MID
+    tab(canvas, 100.0, c_band + 1.2, 5.5, "C1 tab")
+    band_stack(canvas, 100.0, c_band, 5.5)
+    ports["C1"] = pad(canvas, "TopMetal1", 100.0, c_band, 5.5)
+    canvas.rect("Metal5", 117.0, ROW_RF_TOP, 123.0, X_STRAP[1] + 1.0)
+    ports["CP"] = pad(canvas, "Metal5", 120.0, x_middle, 0.0)
+
+    # diodes' return: the channel rail meets the VSS grid beside E1's pad,
+    # its TopVia2 above the plate's 1.64 um TopMetal1 spacing
+    canvas.via("Metal1", "TopMetal1", 108.0, 256.7, columns=3, rows=2, current=0.22)
+    canvas.rect("TopMetal1", 107.15, 256.7, 108.85, 258.5)
+    canvas.via("TopMetal1", "TopMetal2", 108.0, 258.5, current=0.22)
+    canvas.rect("TopMetal2", 105.0, 248.0, 111.0, 259.5)
+    ports["VSS"] = ("TopMetal2", 108.0, 258.5)
+
+    # ---- Q2: C2 to xcc3a and xcc3b, E2 and B2 pads ---------------------------
+    for x in [221.43, 283.11]:
+        tab(canvas, x, c_band + 1.2, 0.0, "C2 tab")
+        band_stack(canvas, x, c_band, 2.75)
+    ports["E2"] = pad(canvas, "Metal5", Q2_MIDDLE, RF_Y + E_MID, 5.5)
+    canvas.rect("Metal3", 246.0, 260.8, 254.0, RF_Y + BAND_B[1])
+    ports["B2"] = pad(canvas, "Metal3", 250.0, 262.6, 0.0, rows=6, top_rows=3)
+
+    # ---- Q3: E3 from both xcc3 bottoms, at least 5 um wide ------------------
+    canvas.rect("Metal5", 249.5, 210.0, 255.0, 240.0)
+    canvas.strap("Metal5", 300.0, ROW_RF_TOP, 312.5, 262.2, 4.8, "E3 from xcc3b")
+    canvas.strap("Metal5", 300.0, 255.7, 373.0, 262.2, 4.8, "E3 feed, 6.5 um")
+    canvas.strap("Metal5", 317.0, 255.7, 373.0, RF_Y + E_PLATE[1], 4.8, "E3 plate over Q3")
+    for x in [327.0, 367.0]:
+        canvas.via("Metal4", "Metal5", x, RF_Y + 0.15, columns=10, rows=7, current=2.4)
+    canvas.via("Metal4", "Metal5", Q3_MIDDLE, RF_Y + 0.15, columns=10, rows=7, current=4.8)
+    ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y + E_MID, 4.8)
+    # C3: xcout's top to Q3's collector band, RFOUT at its bottom plate
+    tab(canvas, 360.0, c_band + 1.2, 4.8, "C3 tab")
+    band_stack(canvas, 360.0, c_band, 4.8)
+    ports["C3"] = pad(canvas, "TopMetal1", 360.0, c_band, 4.8)
+    canvas.rect("Metal5", 373.8, 230.0, 378.8, 262.0)
+    ports["RFOUT"] = pad(canvas, "Metal5", 376.3, x_middle, 0.0)
+    # VB3: xcap3b's top to a 2 um Metal3 line that reaches Q3's base band
+    tab(canvas, 386.0, VB3_LINE[1], 0.0, "VB3 tab")
+    canvas.via("Metal3", "TopMetal1", 386.0, sum(VB3_LINE) / 2, columns=8, rows=4,
+               top_columns=5, top_rows=2)
+    canvas.rect("Metal3", 319.0, VB3_LINE[0], 375.2, RF_Y + BAND_B[1])
+    # VC3F: from xrfeed up the right column on TopMetal1 to the floor devices'
+    # collector band (4.8 mA, 5 um)
+    c_top = RF_Y + 5.5
+    canvas.strap("TopMetal1", 449.0, 180.0, 454.0, c_top + 4.5, 4.8, "VC3F up the right column")
+    canvas.strap("TopMetal1", 405.0, c_top, 454.0, c_top + 4.5, 4.8, "VC3F to the floor devices")
+    band_stack(canvas, 410.67, c_band, 3.0)
+    ports["VC3F"] = pad(canvas, "TopMetal1", 410.67, c_band, 4.8)
+    return ports
+
+
+def supply_grid(canvas, pmos_left):
+    """VDD and VSS on TopMetal2: two combs that never cross. VSS comes down
+    the left edge to the DAC and across the RF row to re3's star; VDD comes
+    down the right edge to the PMOS mirror and across the supply row."""
+    # TopMetal2 wider than 30 um needs slits (Slt.c), so the wide straps are
+    # pairs of 17 to 25 um with 5 um between them (TM2 wide spacing).
+    # VSS: left spine, DAC, RF row and re3's corner (5 mA, 8 um and more)
+    canvas.strap("TopMetal2", 0.0, 2.0, 8.0, 250.0, 5.0, "VSS spine")
+    for y1, y2 in [(2.0, 19.0), (24.0, 42.0)]:
+        canvas.strap("TopMetal2", 0.0, y1, pmos_left - 6.0, y2, 0.2, "VSS over the DAC")
+    for y1, y2 in [(198.0, 221.5), (226.5, 250.0)]:
+        canvas.strap("TopMetal2", 0.0, y1, 440.0, y2, 5.0, "VSS over the RF row")
+    canvas.strap("TopMetal2", 418.0, 198.0, 446.0, 258.0, 5.0, "VSS to re3's star")
+    # VDD: right spine, mirror and divider, supply row (5.3 mA, 20 um and more)
+    canvas.strap("TopMetal2", 470.0, 2.0, 490.0, 192.0, 0.5, "VDD spine")
+    for y1, y2 in [(2.0, 19.0), (24.0, 42.0)]:
+        canvas.strap("TopMetal2", pmos_left, y1, 490.0, y2, 0.5, "VDD over the mirror")
+    for y1, y2 in [(138.5, 161.5), (166.5, 192.0)]:
+        canvas.strap("TopMetal2", 14.0, y1, 490.0, y2, 4.8, "VDD over the supply row")
+    # left edge's Metal1 to the VSS spine
+    for y in [60.0, 140.0, 200.0, 250.0]:
+        canvas.via("Metal1", "TopMetal2", 1.8, y, columns=2, rows=2)
 
 
 def core(canvas):
     labels = {}
     nets = bias(canvas)
-    for port in ["VDD", "VSS", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]:
-        labels[port] = nets[port]
+    for port in ["IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]:
+        labels[port] = [nets[port]]
 
-    # supply row, tabs down
+    # supply row, tabs down: VDD decoupling, then VC3F's next to xrfeed
     supply = canvas.frame(9.0, ROW_SUPPLY_Y)
     supply_points, _ = cap_row(supply, [
-        (57.68, "VC3F", "VSS"),         # xcvc3a (buffer.sp)
-        (57.68, "VC3F", "VSS"),         # xcvc3b
-        (57.68, "VC3F", "VSS"),         # xcvc3c
-        (57.68, "VC3F", "VSS"),         # xcvc3d
         (57.68, "VDD", "VSS"),          # xcvdda (lna_core.sp)
         (57.68, "VDD", "VSS"),          # xcvddb
-        (57.68, "VDD", "VSS")])         # xcvddc
-    # RF row, turned so that the tabs face the RF strip
-    rf_row = canvas.frame(9.0, ROW_RF_TOP, mirror=True)
-    rf_points, _ = cap_row(rf_row, [
-        (15.24, "B1", "E1", 20.26),     # xcbe (stack.sp), room for 16.26
-        (36.99, "C1", "CP"),            # xccpl
-        (57.68, "X", "VSS"),            # xcbypa
-        (57.68, "X", "VSS"),            # xcbypb
-        (57.68, "C2", "E3"),            # xcc3a (buffer.sp)
-        (57.68, "C2", "E3"),            # xcc3b
-        (57.88, "C3", "RFOUT"),         # xcout
-        (57.68, "VDD", "VSS")])         # xcvddd (lna_core.sp)
+        (57.68, "VDD", "VSS"),          # xcvddc
+        (57.68, "VDD", "VSS"),          # xcvddd
+        (57.68, "VC3F", "VSS"),         # xcvc3a (buffer.sp)
+        (57.68, "VC3F", "VSS"),         # xcvc3b
+        (57.68, "VC3F", "VSS")], drop_y=-5.0)  # xcvc3c
+    # VSS strap in the supply row's channel, under 5 um to keep 2 um from VDD
+    canvas.strap("TopMetal2", 0.0, 128.5, 445.0, 133.5, 0.0, "VSS in the supply channel")
+    middle_y = 150.0
+    for index in range(4):
+        x = snap(9.0 + index * 61.68 + 57.68 / 2)
+        canvas.via("TopMetal1", "TopMetal2", x, middle_y, top2_columns=3, top2_rows=3)
+    # VC3F plates joined on TopMetal1, on to xrfeed and up to xcvc3d
+    for x in [312.5, 374.18]:
+        canvas.strap("TopMetal1", x, 150.0, x + 5.8, 180.0, 4.8, "VC3F between plates")
+    # xcvc3d in the bias row joined to xcvc3b
+    canvas.rect("TopMetal1", 342.0, 108.0, 352.0, 137.0)
+    feed_points = feed(canvas, 462.0, 166.0)
+    canvas.strap("TopMetal1", 436.0, 160.0, feed_points["VC3F"][0] + 2.0, 180.0, 4.8,
+                 "VC3F to xrfeed")
 
-    def absolute(frame, points):
-        return [frame.absolute(x, y) for x, y in points]
-
-    supply_abs = {net: absolute(supply, pts) for net, pts in supply_points.items()}
-    rf_abs = {net: absolute(rf_row, pts) for net, pts in rf_points.items()}
-
+    ports = rf_row(canvas)
     rf = canvas.frame(0.0, RF_Y)
     stack_points = stack(rf)
     buffer_points = buffer(rf)
+    for net, point in ports.items():
+        labels.setdefault(net, []).append(point)
 
     def at(points, net):
         x, y = points[net]
         return x, RF_Y + y
 
-    # ---- supply row channel: VC3F and VDD on Metal3 ---------------------------
-    landing = ROW_SUPPLY_Y + LANDING_Y
-    y_vc3f, y_vdd = landing - 2.0, landing - 2.8
-    right_vc3f, right_vdd = 439.0, 443.0
-    canvas.hwire("Metal3", supply_abs["VC3F"][0][0] - 0.2, right_vc3f + 0.2, y_vc3f, WIRE)
-    canvas.hwire("Metal3", supply_abs["VDD"][0][0] - 0.2, right_vdd + 0.2, y_vdd, WIRE)
-    for net, y in [("VC3F", y_vc3f), ("VDD", y_vdd)]:
-        for x, _ in supply_abs[net]:
-            canvas.vwire("Metal4", x, y - 0.2, landing, WIRE)
-            canvas.via("Metal3", "Metal4", x, y)
-
-    # VDD from the bias strip (Metal3 line at y 43.5) up to the channel
-    x = 300.0
-    canvas.vwire("Metal4", x, BIAS_CAP_Y + LANDING_Y - 4.2, y_vdd + 0.2, WIRE)
-    canvas.via("Metal3", "Metal4", x, BIAS_CAP_Y + LANDING_Y - 4.0)
-    canvas.via("Metal3", "Metal4", x, y_vdd)
-
-    # xrfeed in the right-hand column, VDD up to xcvddd
-    feed_points = feed(canvas, 442.0, 160.0)
-    x_vc3f, y_feed = feed_points["VC3F"]
-    x_feed_vdd, _ = feed_points["VDD"]
-    canvas.vwire("Metal4", right_vc3f, y_vc3f - 0.2, y_feed + 0.2, WIRE)
-    canvas.via("Metal3", "Metal4", right_vc3f, y_vc3f)
-    canvas.hwire("Metal1", x_vc3f, right_vc3f, y_feed, 0.6)
-    canvas.via("Metal1", "Metal4", right_vc3f, y_feed)
-    canvas.via("Metal1", "Metal4", x_feed_vdd, y_feed)
-    rf_landing = ROW_RF_TOP - LANDING_Y
-    y_rf_vdd = rf_landing - 2.8
-    canvas.vwire("Metal4", right_vdd, y_vdd - 0.2, y_rf_vdd + 0.2, WIRE)
-    canvas.via("Metal3", "Metal4", right_vdd, y_vdd)
-    canvas.hwire("Metal4", x_feed_vdd - 0.2, right_vdd + 0.2, y_feed, WIRE)
-    x_cvdd = rf_abs["VDD"][0][0]
-    canvas.hwire("Metal3", x_cvdd - 0.2, right_vdd + 0.2, y_rf_vdd, WIRE)
-    canvas.via("Metal3", "Metal4", right_vdd, y_rf_vdd)
-    canvas.via("Metal3", "Metal4", x_cvdd, y_rf_vdd)
-    canvas.vwire("Metal4", x_cvdd, y_rf_vdd, rf_landing, WIRE)
-    labels["VC3F"] = ("Metal4", right_vc3f, y_feed - 10.0)
-    # on to the floor devices' collectors
-    x, y = at(buffer_points, "VC3F")
-    canvas.vwire("Metal4", right_vc3f, y_feed, y + 0.2, WIRE)
-    canvas.hwire("Metal3", x - 0.5, right_vc3f + 0.2, y, BAND_C[1] - BAND_C[0])
-    canvas.via("Metal3", "Metal4", right_vc3f, y)
-
-    # ---- RF row to the strip -------------------------------------------------
-    # B1: xcbe's top to the base band; E1: its bottom to the emitter band
-    x, y = rf_abs["B1"][0]
-    canvas.vwire("Metal4", x, y, RF_Y + B_MID, WIRE)
-    canvas.via("Metal3", "Metal4", x, RF_Y + B_MID)
-    x, y = rf_abs["E1"][0]
-    canvas.vwire("Metal4", x, y, RF_Y, WIRE)
-    labels["B1"] = ("Metal3", 1.0, RF_Y + B_MID)
-    labels["E1"] = ("Metal4", 1.0, RF_Y)
-    # C1: xccpl's top to the collector band; CP at its bottom plate
-    x, y = rf_abs["C1"][0]
-    canvas.vwire("Metal5", x, y, RF_Y + C_MID, WIRE)
-    canvas.via("Metal3", "Metal5", x, RF_Y + C_MID)
-    labels["C1"] = ("Metal3", x, RF_Y + C_MID)
-    labels["CP"] = ("Metal4",) + rf_abs["CP"][0]
-    # X: both xcbyp tops on Metal3 under the landings
-    y_x = rf_landing - 2.0
-    xs = [x for x, _ in rf_abs["X"]]
-    canvas.hwire("Metal3", xs[0] - 0.2, xs[-1] + 0.2, y_x, WIRE)
-    for x in xs:
-        canvas.vwire("Metal4", x, y_x - 0.2, rf_landing, WIRE)
-        canvas.via("Metal3", "Metal4", x, y_x)
-    labels["X"] = ("Metal3", (xs[0] + xs[-1]) / 2, y_x)
-    # C2: xcc3a, b tops to Q2's collector band
-    for x, y in rf_abs["C2"]:
-        canvas.vwire("Metal5", x, y, RF_Y + C_MID, WIRE)
-        canvas.via("Metal3", "Metal5", x, RF_Y + C_MID)
-    # E3: xcc3a, b bottoms joined under xcc3b, then up to Q3's emitter band
-    (x1, y1), (x2, y2) = rf_abs["E3"]
-    canvas.hwire("Metal4", x1 - 0.2, x2 + 0.2, y1, WIRE)
-    x_e3, y_e3 = at(buffer_points, "E3")
-    canvas.hwire("Metal4", x_e3 - 0.2, x2 + 0.2, y2, WIRE)
-    canvas.vwire("Metal4", x_e3, y2 - 0.2, y_e3, WIRE)
-    # C3: xcout's top to Q3's collector band; RFOUT at its bottom plate
-    x, y = rf_abs["C3"][0]
-    canvas.vwire("Metal5", x, y, RF_Y + C_MID, WIRE)
-    canvas.via("Metal3", "Metal5", x, RF_Y + C_MID)
-    labels["C3"] = ("Metal3", x, RF_Y + C_MID)
-    # RFOUT: xcout's bottom up past Q3 to the strip's upper edge
-    x, y = rf_abs["RFOUT"][0]
-    canvas.vwire("Metal4", x, y, RF_Y + 5.5, WIRE)
-    labels["RFOUT"] = ("Metal4", x, RF_Y + 5.3)
+    # ---- TopMetal2 grid and its labels, where each current enters ---------------
+    pmos_left = nets["VDD"][1] - 66.5
+    supply_grid(canvas, pmos_left)
+    labels["VDD"] = [("TopMetal2",) + feed_points["VDD"], nets["VDD"]]
+    labels["VSS"] = [buffer_points["VSS"], ports["VSS"], nets["VSS"]]
+    labels["PK"] = [stack_points["PK"]]
+    labels["E3FEED"] = [buffer_points["E3FEED"]]
 
     # ---- bias nets up to the strip -------------------------------------------
     # VB1: diodes down to the bias row's VB1 line (Metal4 at y 45.5)
     x, y = at(stack_points, "VB1")
     canvas.vwire("Metal4", x, BIAS_CAP_Y + LANDING_Y - 2.2, y, WIRE)
-    labels["VB1"] = ("Metal4", x, RF_Y - 20.0)
-    # VB3: bias Metal3 line (y 44.5) up to Q3's base band
-    x = 350.0
-    canvas.vwire("Metal4", x, BIAS_CAP_Y + LANDING_Y - 3.2, RF_Y + B_MID + 0.2, WIRE)
-    canvas.via("Metal3", "Metal4", x, BIAS_CAP_Y + LANDING_Y - 3.0)
-    canvas.via("Metal3", "Metal4", x, RF_Y + B_MID)
+    labels["VB1"] = [nets["VB1"]]
+    # VB3: bias Metal3 line (y 44.5) up to Q3's base band, then on Metal3 under
+    # the floor devices to xdiode3
+    canvas.vwire("Metal4", VB3_X, BIAS_CAP_Y + LANDING_Y - 3.2, RF_Y + B_MID + 0.2, WIRE)
+    canvas.via("Metal3", "Metal4", VB3_X, BIAS_CAP_Y + LANDING_Y - 3.0)
+    canvas.via("Metal3", "Metal4", VB3_X, RF_Y + B_MID)
+    x, y = at(buffer_points, "VB3")
+    canvas.rect("Metal3", 371.0, VB3_LINE[0], x + 0.2, VB3_LINE[1])
+    canvas.vwire("Metal3", x, VB3_LINE[0], y, WIRE)
     # VB2: xcap2's landing up to the strip, then on Metal3 to rb2
     x = 399.0
     canvas.vwire("Metal4", x, BIAS_CAP_Y + LANDING_Y, RF_Y + VB2_Y + 0.2, WIRE)
     canvas.via("Metal3", "Metal4", x, RF_Y + VB2_Y)
     x_rb2, _ = stack_points["VB2"]
     canvas.hwire("Metal3", x_rb2 - 0.2, x + 0.2, RF_Y + VB2_Y, WIRE)
-
-    # ---- ports of the strip --------------------------------------------------
-    labels["B2"] = ("Metal3",) + at(stack_points, "B2")
-    labels["E2"] = ("Metal4",) + at(stack_points, "E2")
-    labels["PK"] = ("Metal1",) + at(stack_points, "PK")
-    labels["E3"] = ("Metal4", 330.0, RF_Y)
-    labels["E3FEED"] = ("Metal4",) + at(buffer_points, "E3FEED")
+    # VDD riser for xfloortop, from the bias strip's Metal3 line
+    canvas.vwire("Metal4", 300.0, BIAS_CAP_Y + LANDING_Y - 4.2, 124.5, WIRE)
+    canvas.via("Metal3", "Metal4", 300.0, BIAS_CAP_Y + LANDING_Y - 4.0)
 
     # FLOOR: reference over the bias capacitors up to the floor devices' bases
     x1, y1 = floor_reference(canvas)
@@ -772,11 +911,10 @@ def core(canvas):
     canvas.via("Metal3", "Metal4", x2, y2)
 
     # ---- VSS: left edge joins every row's tie rail ---------------------------
-    top = ROW_RF_TOP + LANDING_Y + 0.95
-    canvas.rect("Metal1", 1.0, BIAS_CAP_Y + LANDING_Y, 2.6, RF_Y + 4.0)
-    for y in [ROW_SUPPLY_Y + LANDING_Y, ROW_RF_TOP - LANDING_Y]:
-        canvas.rect("Metal1", 1.0, y - 0.95, 9.0, y + 0.95)
-    # right edge to the supply row's rail
+    canvas.rect("Metal1", 1.0, BIAS_CAP_Y + LANDING_Y, 2.6, CHANNEL_RAIL[1])
+    canvas.rect("Metal1", 1.0, ROW_SUPPLY_Y + LANDING_Y - 0.95, 9.0, ROW_SUPPLY_Y + LANDING_Y + 0.95)
+    canvas.rect("Metal1", 1.0, CHANNEL_RAIL[0], 9.0, CHANNEL_RAIL[1])
+    landing = ROW_SUPPLY_Y + LANDING_Y
     canvas.rect("Metal1", 443.44, BIAS_CAP_Y + LANDING_Y, 445.04, landing + 0.95)
     canvas.rect("Metal1", 436.0, landing - 0.95, 445.04, landing + 0.95)
     return labels
@@ -785,29 +923,33 @@ def core(canvas):
 # ==============================================================================
 # Main
 # ==============================================================================
-BIAS_PORTS = ["VDD", "VSS", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VB1", "VB2", "VB3"]
+
+def strap_table():
+    """The straps drawn with their currents, widest margin last."""
+    lines = ["%-28s %-10s %7s %8s %8s %8s" % ("strap", "layer", "width", "length", "mA",
+                                               "limit")]
+    for note, layer, width, length, current, limit in STRAPS:
+        lines.append("%-28s %-10s %7.2f %8.1f %8.2f %8.1f"
+                     % (note, layer, width, length, current, limit))
+    return "\n".join(lines)
 
 
-def build(name, path):
+def build(path):
     layout = pya.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(name)
+    top = layout.create_cell("lna_core")
     canvas = Canvas(layout, top)
-    if name == "bias":
-        nets = bias(canvas)
-        for port in BIAS_PORTS:
-            layer, x, y = nets[port]
-            canvas.label(layer, port, x, y)
-    else:
-        labels = core(canvas)
-        for port in PORTS:
-            layer, x, y = labels[port]
+    labels = core(canvas)
+    for port in PORTS:
+        for layer, x, y in labels[port]:
             canvas.label(layer, port, x, y)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
     box = top.dbbox()
-    print("%s: %.1f x %.1f um, %.0f um2" % (name, box.width(), box.height(),
-                                            box.width() * box.height()))
+    print("lna_core: %.1f x %.1f um, %.0f um2" % (box.width(), box.height(),
+                                                  box.width() * box.height()))
+    if globals().get("table"):
+        print(strap_table())
 
 
-build(globals().get("cell", "lna_core"), globals().get("out", "build/gds/lna_core.gds"))
+build(globals().get("out", "build/gds/lna_core.gds"))
