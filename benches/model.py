@@ -19,6 +19,7 @@ import numpy
 from pufstacklna import model
 from pufstacklna.bench import (BenchError, command_environment, model_deck,
                                run_ngspice, scalars, sparameter_lines)
+from pufstacklna.compression import gain_change_db, window_gain_db
 from pufstacklna.tone import ToneError
 from pufstacklna.trim import CODES, TARGET_A, TrimError, choose_code
 from pufstacklna.twotone import (TwoToneError, swept_intercept_dbm,
@@ -42,7 +43,18 @@ TONE_START_S  = 4e-9        # window of one spacing period from here
 TONE_STOP_S   = 14e-9
 TONE_STEP_S   = 2e-12
 GAIN_CODES    = (0, 15)     # gain against core current
+HELD_OUT_CODES = (4, 12)    # S21 compared, never fitted
 NOISE_AGREEMENT_DB = 0.02   # model .noise against its card
+
+# gain change on the model, as benches/compression.sp and its post line
+COMPRESSION_HZ      = 6e9
+SMALL_DBM           = -40.0
+LARGE_DBM           = -18.0
+LARGE_START_S       = 3e-9      # a whole number of periods
+COMPRESSION_STEP_S  = 2.6e-12
+COMPRESSION_STOP_S  = 20e-9
+SMALL_WINDOW        = (1.5e-9, 9, SMALL_DBM)    # start, periods, dBm
+LARGE_WINDOW        = (15e-9, 30, LARGE_DBM)
 
 # transistor sweep, outside CI: --sweep
 SWEEP_DBM     = [-40.0 + 2.5 * step for step in range(11)]
@@ -107,6 +119,24 @@ def tone_ports(ground, dbm=TONE_DBM):
             f"rload   rfout   {ground} 50"]
 
 
+def compression_ports():
+    """Small tone from 0, the large one added in phase from LARGE_START_S."""
+    small = emf(SMALL_DBM)
+    added = emf(LARGE_DBM) - small
+    return [f"vsmall  source  0      dc 0 sin(0 {small:.6e} "
+            f"{COMPRESSION_HZ:g} 0)",
+            f"vlarge  source2 source dc 0 sin(0 {added:.6e} "
+            f"{COMPRESSION_HZ:g} {LARGE_START_S:g})",
+            "rsource source2 rfin   50",
+            "rload   rfout   0      50"]
+
+
+def compression_run(name):
+    return [f"tran {COMPRESSION_STEP_S:g} {COMPRESSION_STOP_S:g} 0 "
+            f"{COMPRESSION_STEP_S:g}",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(rfout)"]
+
+
 def tone_run(name):
     return [f"tran {TONE_STEP_S:g} {TONE_STOP_S:g} 0 {TONE_STEP_S:g}",
             "set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(rfout)"]
@@ -122,6 +152,17 @@ def read_tones(folder, name):
     return tone_powers(column(data, "time", path),
                        column(data, "v(rfout)", path),
                        LOW_TONE_HZ, HIGH_TONE_HZ, TONE_START_S)
+
+
+def read_compression(folder, name):
+    """Gains in the small and large windows and their change, in dB."""
+    path = folder / name
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    output = column(data, "v(rfout)", path)
+    gains = [window_gain_db(time, output, COMPRESSION_HZ, start, periods, dbm)
+             for start, periods, dbm in (SMALL_WINDOW, LARGE_WINDOW)]
+    return gains[0], gains[1], gain_change_db(*gains)
 
 
 def intercept(folder, name, dbm=TONE_DBM):
@@ -178,17 +219,20 @@ def main():
     readings = [(code, values[f"current{code}"]) for code in CODES]
     code = choose_code(readings, TARGET_A)
     current = dict(readings)
+    model.check_held_out(HELD_OUT_CODES, [code, *GAIN_CODES])
 
-    # S-parameters at the trimmed code, gain at two more codes
+    # S-parameters at the trimmed code; S21 at 6 GHz at the gain codes and
+    # at the held-out codes
     control = code_lines(code, vdd) + [
         "sp lin 200 0.1e9 20e9", *sparameter_lines("sparameters.dat")]
-    for other in GAIN_CODES:
+    others = GAIN_CODES + HELD_OUT_CODES
+    for other in others:
         control += code_lines(other, vdd) + [
             f"sp lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
             f"let s21_code{other} = mag(s_2_1)", f"print s21_code{other}"]
     deck = transistor_deck(folder, "sparameters", header, netlist, vdd,
                            SPARAMETER_PORTS, control)
-    gains = scalars(run(deck), [f"s21_code{other}" for other in GAIN_CODES])
+    gains = scalars(run(deck), [f"s21_code{other}" for other in others])
 
     # noise at the trimmed code
     control = code_lines(code, vdd) + [
@@ -233,13 +277,27 @@ def main():
     card = folder / "lna_model.inc"
     model.write_card(card, parameters)
 
-    # the model: S21 at 6 GHz, then two tones at 4 GHz
-    deck = model_run(folder, "model_sparameters", card, vdd,
-                      ["vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50",
-                       "vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"],
-                      [f"sp lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
-                       "let s21_model = mag(s_2_1)", "print s21_model"])
-    s21_model = scalars(run(deck), ["s21_model"])["s21_model"]
+    # the model: S21 at 6 GHz at the fitted and the held-out codes, noise,
+    # two tones at 4 GHz, then the gain change at 6 GHz
+    def s21_of_card(name, card):
+        deck = model_run(folder, name, card, vdd,
+                         ["vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50",
+                          "vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50"],
+                         [f"sp lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+                          "let s21_model = mag(s_2_1)", "print s21_model"])
+        return scalars(run(deck), ["s21_model"])["s21_model"]
+
+    s21_model = s21_of_card("model_sparameters", card)
+    held_out_model = {}
+    for other in HELD_OUT_CODES:
+        other_card = folder / f"lna_model_code{other:02d}.inc"
+        model.write_card(other_card, dict(parameters, code=float(other)))
+        held_out_model[other] = s21_of_card(
+            f"model_sparameters_code{other:02d}", other_card)
+    held_out_transistors = {other: gains[f"s21_code{other}"]
+                            for other in HELD_OUT_CODES}
+    held_out, worst_code, worst_db = model.held_out_errors_db(
+        held_out_transistors, held_out_model)
     run(model_run(folder, "model_noise", card, vdd,
                    ["vsource source 0     dc 0 ac 1",
                     "rsource source rfin  50 noisy=0",
@@ -249,6 +307,10 @@ def main():
                     "wrdata model_noise.dat inoise_spectrum"]))
     run(model_run(folder, "model_twotone", card, vdd, tone_ports("0"), tone_run("model_twotone.dat")))
     _, _, model_iip3 = intercept(folder, "model_twotone.dat")
+    run(model_run(folder, "model_compression", card, vdd,
+                  compression_ports(), compression_run("model_compression.dat")))
+    small_gain, large_gain, gain_change = read_compression(
+        folder, "model_compression.dat")
 
     index = int(numpy.argmin(numpy.abs(frequency - FREQUENCY_HZ)))
     if abs(frequency[index] - FREQUENCY_HZ) > 1.0:
@@ -270,7 +332,18 @@ def main():
                          f"than {NOISE_AGREEMENT_DB} dB")
 
     print(f"model: corner {corner}, ngspice took {seconds:.1f} s of CPU")
-    print(f"s21_error_db = {abs(model_db - transistor_db):.4f}")
+    print(f"s21_error_db = {worst_db:.4f}")
+    for other in HELD_OUT_CODES:
+        print(f"s21_error_code{other}_db = {held_out[other]:.4f}")
+        print(f"s21_code{other}_transistor_db = "
+              f"{20.0 * math.log10(held_out_transistors[other]):.4f}")
+        print(f"s21_code{other}_model_db = "
+              f"{20.0 * math.log10(held_out_model[other]):.4f}")
+    print(f"s21_error_worst_code = {worst_code}")
+    print(f"s21_fit_error_db = {abs(model_db - transistor_db):.4f}")
+    print(f"model_small_gain_db = {small_gain:.4f}")
+    print(f"model_large_gain_db = {large_gain:.4f}")
+    print(f"model_gain_change_db = {gain_change:.4f}")
     print(f"iip3_dbm = {model_iip3:.4f}")
     print(f"iip3_transistor_dbm = {transistor_iip3:.4f}")
     print(f"s21_6ghz_transistor_db = {transistor_db:.4f}")

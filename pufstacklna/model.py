@@ -10,6 +10,7 @@ import numpy
 
 from pufstacklna.bench import SPARAMETER_COLUMNS as COLUMNS
 from pufstacklna.noise import BOLTZMANN, T0
+from pufstacklna.trim import CODES
 from pufstacklna.wrdata import column, read_wrdata
 
 OMEGA         = 2.0 * math.pi * 1e9     # rad/s, the model's unit of s
@@ -241,7 +242,7 @@ def model_s21(y11, y21, y22, frequency, port_ohm=PORT_OHM):
 
 
 # ------------------------------------------------------------------------------
-# Noise, current, gain against code, cubic term
+# Noise, current, gain against code, held-out codes, cubic term
 # ------------------------------------------------------------------------------
 
 NOISE_BASIS_NAMES = ("noise_flat", "noise_rising", "noise_falling")
@@ -324,6 +325,44 @@ def gain_exponent(current_low, s21_low, current_high, s21_high):
                          f"{current_low:g} A")
     return math.log(abs(s21_high) / abs(s21_low)) \
         / math.log(current_high / current_low)
+
+
+def check_held_out(held_out, fit_codes, codes=CODES):
+    """Held-out codes: trim codes, distinct, none of them a fit code."""
+    held_out = list(held_out)
+    if not held_out:
+        raise ModelError("no held-out codes")
+    for code in held_out + list(fit_codes):
+        if isinstance(code, bool) or not isinstance(code, int) \
+                or code not in codes:
+            raise ModelError(f"code {code!r} is not a trim code")
+    if len(set(held_out)) != len(held_out):
+        raise ModelError(f"a held-out code is given twice: {held_out}")
+    shared = sorted(set(held_out) & set(fit_codes))
+    if shared:
+        raise ModelError(f"code(s) {shared} both fitted and held out")
+
+
+def held_out_errors_db(transistors, modelled):
+    """|S21| difference of model and transistors in dB at each code, and
+    the code and size of the largest.
+
+    Both arguments map a trim code to a magnitude of S21 (or a complex S21).
+    """
+    if not transistors:
+        raise ModelError("no held-out codes to compare")
+    if set(transistors) != set(modelled):
+        raise ModelError(f"codes differ: transistors {sorted(transistors)}, "
+                         f"model {sorted(modelled)}")
+    errors = {}
+    for code in sorted(transistors):
+        values = (abs(transistors[code]), abs(modelled[code]))
+        if not all(math.isfinite(value) and value > 0.0 for value in values):
+            raise ModelError(f"code {code}: |S21| must be finite and "
+                             f"positive, not {values}")
+        errors[code] = abs(20.0 * math.log10(values[1] / values[0]))
+    worst = max(errors, key=errors.get)
+    return errors, worst, errors[worst]
 
 
 def intercept_voltage(iip3_dbm, y11, frequency, port_ohm=PORT_OHM):

@@ -9,9 +9,10 @@ import pytest
 
 from pufstacklna.model import (FIT_TOLERANCE, IDLE_SECTION, NOISE_BASIS_NAMES,
                                OMEGA, SECTIONS, Admittance, ModelError,
-                               admittance_matrix, check_terminated,
-                               fit_admittance, fit_current, fit_noise,
-                               gain_exponent, intercept_voltage,
+                               admittance_matrix, check_held_out,
+                               check_terminated, fit_admittance, fit_current, fit_noise,
+                               gain_exponent, held_out_errors_db,
+                               intercept_voltage,
                                model_noise_figure_db, model_s21,
                                noise_basis, noise_figure_db, read_card,
                                read_sparameters, sections_from_poles,
@@ -533,6 +534,70 @@ def test_gain_exponent_needs_rising_current(low, high):
 def test_gain_exponent_bad_values_fail(values):
     with pytest.raises(ModelError, match="finite, positive"):
         gain_exponent(*values)
+
+
+# ------------------------------------------------------------------------------
+# Held-out codes
+# ------------------------------------------------------------------------------
+
+def test_held_out_codes_apart_from_fit_codes():
+    check_held_out((4, 12), [8, 0, 15])
+    check_held_out((4, 12), [7, 0, 15])
+
+
+@pytest.mark.parametrize("fit_codes", [[4, 0, 15], [12, 0, 15], [8, 4, 15]])
+def test_held_out_code_that_is_fitted_fails(fit_codes):
+    with pytest.raises(ModelError, match="both fitted and held out"):
+        check_held_out((4, 12), fit_codes)
+
+
+@pytest.mark.parametrize("held_out, fit_codes, words", [
+    ((), [8], "no held-out"),
+    ((4, 4), [8], "given twice"),
+    ((16,), [8], "not a trim code"),
+    ((4.0,), [8], "not a trim code"),
+    ((True,), [8], "not a trim code"),
+    ((4,), [-1], "not a trim code")])
+def test_bad_held_out_codes_fail(held_out, fit_codes, words):
+    with pytest.raises(ModelError, match=words):
+        check_held_out(held_out, fit_codes)
+
+
+def test_held_out_errors_known_answer():
+    # factor 2 in |S21| is 6.02 dB, a tenth low is 0.915 dB
+    errors, code, worst = held_out_errors_db({4: 3.0, 12: 5.0},
+                                             {4: 6.0, 12: 4.5})
+    assert errors[4] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert errors[12] == pytest.approx(-20 * math.log10(0.9), abs=1e-9)
+    assert (code, worst) == (4, errors[4])
+
+
+@pytest.mark.parametrize("model_4, model_12, code, worst", [
+    (3.0 * 10 ** (0.3 / 20), 5.0 * 10 ** (-0.7 / 20), 12, 0.7),
+    (3.0 * 10 ** (-0.7 / 20), 5.0 * 10 ** (0.3 / 20), 4, 0.7)])
+def test_held_out_worst_in_both_orders(model_4, model_12, code, worst):
+    errors, found, largest = held_out_errors_db({4: 3.0, 12: 5.0},
+                                                {4: model_4, 12: model_12})
+    assert found == code
+    assert largest == pytest.approx(worst, abs=1e-9)
+    assert sorted(errors.values()) == pytest.approx([0.3, 0.7], abs=1e-9)
+
+
+def test_held_out_errors_of_complex_s21():
+    errors, _, worst = held_out_errors_db({4: -3 + 4j}, {4: 10j})
+    assert worst == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("transistors, modelled, words", [
+    ({}, {}, "no held-out"),
+    ({4: 3.0, 12: 5.0}, {4: 3.0}, "codes differ"),
+    ({4: 3.0}, {12: 3.0}, "codes differ"),
+    ({4: 3.0}, {4: 0.0}, "finite and positive"),
+    ({4: math.nan}, {4: 3.0}, "finite and positive"),
+    ({4: 3.0}, {4: math.inf}, "finite and positive")])
+def test_bad_held_out_values_fail(transistors, modelled, words):
+    with pytest.raises(ModelError, match=words):
+        held_out_errors_db(transistors, modelled)
 
 
 # ------------------------------------------------------------------------------
