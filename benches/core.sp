@@ -1,52 +1,56 @@
-* pufstacklna drawn core alone: idle core current at code 8
+* pufstacklna drawn core alone: 6 GHz gain and idle current at code 8
 * ==============================================================================
-* core.sp  drawn core in its top cell, idle current at code 8
+* core.sp  drawn core in its top cell, gain and bias at code 8
 * ==============================================================================
-* The core closed by the top cell lna: its coils on the coil ports, the input
-* ladder from a 50 ohm source and the 50 ohm load. Supply and IREF ramp over
-* 100 ns while the pins hold code 8; the idle current is the core current
-* averaged over the last 20 ns of 1 us, from a transient.
+* The core closed by the top cell lna with the bench sources, ground return
+* and ports of every bench, the pins held at code 8. An operating point gives
+* the idle core current and Q3's bias, then S21 at 6 GHz. The gain is the
+* figure that wire resistance moves: drops in the supply and return wires
+* push Q3 into saturation well before the idle current changes.
 
 .include $ROOT/circuit/lna.sp
 .include $ROOT/circuit/match.sp
 .include $ROOT/models/coil.sp
 .include $ROOT/models/pad.sp
 
-* ------------------------------------------------------------------------------
-* Supply through the bond wire
-* ------------------------------------------------------------------------------
-vsup    vsup    0       dc {vdd} pwl(0 0 100n {vdd})
-rbond   vsup    vbond   0.5
-lbond   vbond   vcore   1n
-* core current probe
-vcore   vcore   vdd_pin dc 0
+.include $ROOT/benches/fixture.sp
 
-* ------------------------------------------------------------------------------
-* Reference current and trim pins at code 8
-* ------------------------------------------------------------------------------
-iref    vsup    iref    dc 100u pwl(0 0 100n 100u)
-riref   vsup    iref    1meg
-vtrim3  tdrive3 0       dc {vdd} pwl(0 0 100n {vdd})
-rtrim0  0       trim0   1k
-rtrim1  0       trim1   1k
-rtrim2  0       trim2   1k
-rtrim3  tdrive3 trim3   1k
-
-* ------------------------------------------------------------------------------
-* Top cell, pad and loads
-* ------------------------------------------------------------------------------
-xlna    rfin rfout vdd_pin 0 iref trim0 trim1 trim2 trim3 lna
-xpad    rfin    0       pad
-rsource rfin    0       50
-rload   rfout   0       50
+* the RF output port returns on the chip side
+vport1 rfin  0           dc 0 ac 1 portnum 1 z0 50
+vport2 rfout chip_ground dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-save i(vcore)
-tran 0.2n 1000n
-meas tran idle_current avg i(vcore) from=980n to=1000n
-let idle_ma = idle_current*1e3
-let idle_ratio = idle_current/10.9e-3
-print idle_ma idle_ratio
+
+* ------------------------------------------------------------------------------
+* Code 8 on the pins
+* ------------------------------------------------------------------------------
+let supply = @vsup[dc]
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = $&supply
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* ngspice falls back to a transient when the operating point fails and
+* reports success. A zero optran step turns that off, and strict error
+* handling makes a failed operating point end the run with exit status 1.
+optran 1 1 1 0 10u 0
+set strict_errorhandling
+op
+let idle_ma    = i(vcore)*1e3
+let idle_ratio = i(vcore)/10.9e-3
+let q3_vce_v   = v(xlna.c3) - v(xlna.e3)
+let q3_vbc_v   = v(xlna.xcore.vb3) - v(xlna.c3)
+print idle_ma idle_ratio q3_vce_v q3_vbc_v
+
+* ------------------------------------------------------------------------------
+* Gain at 6 GHz
+* ------------------------------------------------------------------------------
+sp lin 1 6e9 6e9
+let gain_db = db(s_2_1)
+print gain_db
 .endc
 .end
