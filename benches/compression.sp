@@ -10,6 +10,7 @@
 .include $ROOT/circuit/match.sp
 .include $ROOT/models/coil.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/straps.sp
 .include $ROOT/benches/fixture.sp
 
 * EMF peak for available power P into 50 ohm: sqrt(8 x 50 x P)

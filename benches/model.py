@@ -30,7 +30,7 @@ from pufstacklna.wrdata import WrdataError, column, read_wrdata
 # ------------------------------------------------------------------------------
 
 PROJECT_FILES = ["circuit/lna.sp", "circuit/match.sp", "models/coil.sp",
-                 "models/pad.sp", "benches/fixture.sp"]
+                 "models/pad.sp", "models/straps.sp", "benches/fixture.sp"]
 MODEL_SOURCE  = ROOT / "models/lna.va"
 MODEL_OSDI    = ROOT / "build/models/lna.osdi"
 

@@ -9,6 +9,7 @@
 .include $ROOT/circuit/match.sp
 .include $ROOT/models/coil.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/straps.sp
 .include $ROOT/benches/fixture.sp
 
 vsource source 0           dc 0 ac 1

@@ -7,6 +7,7 @@
 .include $ROOT/circuit/match.sp
 .include $ROOT/models/coil.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/straps.sp
 .include $ROOT/benches/fixture.sp
 
 * the RF output port returns on the chip side

@@ -35,7 +35,7 @@ MAX_STEP_NS   = 0.2
 WINDOW_SLACK_NS = MAX_STEP_NS
 
 PROJECT_FILES = ["circuit/lna.sp", "circuit/match.sp", "models/coil.sp",
-                 "models/pad.sp", "benches/fixture.sp"]
+                 "models/pad.sp", "models/straps.sp", "benches/fixture.sp"]
 SWEEP         = "benches/code_sweep.inc"
 
 

@@ -12,6 +12,7 @@
 .include $ROOT/circuit/match.sp
 .include $ROOT/models/coil.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/straps.sp
 .include $ROOT/benches/fixture.sp
 
 vtone   source  0           dc 0 sin(0 0 6e9 0)

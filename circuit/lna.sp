@@ -1,32 +1,43 @@
 * ==============================================================================
-* lna.sp  top cell: core, input ladder and coils
+* lna.sp  top cell: core, input ladder, coils and straps
 * ==============================================================================
+* Each coil ends on PORTSTRAP and reaches the core port PORT through the
+* strap model of models/straps.sp. A coil is written as its tuned value times
+* coil_<coil>, the part its straps leave, so coil and straps keep that value.
+* The output strap runs from the core's RFOUTCORE to the pin RFOUT.
 
 .subckt lna RFIN RFOUT VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3
 
-xmatch RFIN M VB1 VSS match
+xmatch RFIN M VB1STRAP VSS match
 
 * ------------------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------------------
 * gate of the third resonator
-xlg  M  B1   coil ind=0.664n
+xlg  M       B1STRAP   coil ind={0.664n*coil_lg}
 * emitter degeneration, sets the 50 ohm real part
-xle  E1 VSS  coil ind=0.264n
+xle  E1STRAP VSS       coil ind={0.264n*coil_le}
 * Q1 load, rising with frequency
-xlc1 C1 X    coil ind=0.335n
+xlc1 C1STRAP XSTRAP    coil ind={0.335n*coil_lc1}
 * series coupling into Q2
-xls2 CP B2   coil ind=0.307n
+xls2 CPSTRAP B2STRAP   coil ind={0.307n*coil_ls2}
 * Q2 degeneration to X
-xle2 E2 X    coil ind=0.446n
+xle2 E2STRAP XSTRAP    coil ind={0.446n*coil_le2}
 * shunt peak
-xlpk PK VDD  coil ind=1.86n
+xlpk PKSTRAP VDD       coil ind={1.86n*coil_lpk}
 * Q3 collector load
-xlc3 C3 VC3F coil ind=2.20n
+xlc3 C3STRAP VC3FSTRAP coil ind={2.20n*coil_lc3}
 * Q3 emitter choke, keeps its bias resistor's noise out of the band
-xle3 E3 E3FEED coil ind=3n
+xle3 E3STRAP E3FEEDSTRAP coil ind={3n*coil_le3}
+
+* ------------------------------------------------------------------------------
+* Straps and core
+* ------------------------------------------------------------------------------
+xstraps VB1 VB1STRAP B1 B1STRAP E1 E1STRAP C1 C1STRAP X XSTRAP CP CPSTRAP
++ B2 B2STRAP E2 E2STRAP PK PKSTRAP C3 C3STRAP VC3F VC3FSTRAP E3 E3STRAP
++ E3FEED E3FEEDSTRAP RFOUTCORE RFOUT straps
 
 xcore VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 B1 E1 C1 X CP B2 E2 PK C3 VC3F
-+ E3 E3FEED RFOUT lna_core
++ E3 E3FEED RFOUTCORE lna_core
 
 .ends lna

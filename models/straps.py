@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# straps.py  RF strap inductance of the drawn core
+# ==============================================================================
+"""Write models/straps.sp, the bench model of the core's RF straps.
+
+No extraction here gives inductance, so each RF strap of the drawn core
+(layout/lna_core.py) is listed below with its drawn length, width and layer,
+and its partial inductance is estimated as a straight strip (Grover,
+Inductance Calculations):
+
+    L = 0.2 l [ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)] nH, l, w, t in mm.
+
+A band tapped evenly by n devices carries a falling current from its feed;
+the model takes each arm's partial inductance weighted by the mean square of
+its current, which is about a third for an end-fed band and about a sixth of
+the half's for a centre-fed one (kit notes, section 4).
+
+The straps sit between each coil and the core port it reaches, in the
+subcircuit `straps`. Each coil in circuit/lna.sp and circuit/match.sp is
+written as its tuned value times the parameter coil_<coil>, the part its
+straps leave, so that coil and straps keep the inductance the ladder and
+loads were tuned for, and a slip in a tuned value slips the coil alike. Run
+`python3 models/straps.py` after any change of the table; `--out PATH`
+writes elsewhere.
+"""
+
+import argparse
+import math
+import re
+import sys
+import textwrap
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "models" / "straps.sp"
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+# Metal thickness, um: CONDUCTOR lines of the kit's typical stack,
+# $PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf.
+THICKNESS_UM = {
+    "Metal1":    0.42,
+    "Metal2":    0.49,
+    "Metal3":    0.49,
+    "Metal4":    0.49,
+    "Metal5":    0.49,
+    "TopMetal1": 2.0,
+    "TopMetal2": 3.0,
+}
+
+# ------------------------------------------------------------------------------
+# Ports and coils
+# ------------------------------------------------------------------------------
+# The subcircuit's terminal pairs, in order: the core port, then the node
+# where the coil ends (PORT + "STRAP" in circuit/lna.sp).
+PORTS = ["VB1", "B1", "E1", "C1", "X", "CP", "B2", "E2", "PK", "C3", "VC3F",
+         "E3", "E3FEED", "RFOUT"]
+
+# Coils that end on a core port, with the file that holds each.
+COILS = {
+    "l2":  "circuit/match.sp",
+    "lg":  "circuit/lna.sp",
+    "le":  "circuit/lna.sp",
+    "lc1": "circuit/lna.sp",
+    "ls2": "circuit/lna.sp",
+    "le2": "circuit/lna.sp",
+    "lpk": "circuit/lna.sp",
+    "lc3": "circuit/lna.sp",
+    "le3": "circuit/lna.sp",
+}
+
+SHARE_AIM = 0.10            # of the coil, each strap
+
+
+class StrapError(ValueError):
+    """A strap table or a coil line that cannot give the model."""
+
+
+@dataclass(frozen=True)
+class Strap:
+    """One straight piece of an RF strap.
+
+    port: core port it sits at, None for a strap inside the core.
+    coils: coils it adds to. taps: None for a plain run, else the number of
+    devices (or contacts) tapping the band evenly. feed: "end", "centre",
+    or for a band the feed's distance from the band's start in um. current:
+    share of the port's current the piece carries. note: where it lies; the
+    reason for a strap not placed or above SHARE_AIM of its coil.
+    """
+    name: str
+    port: object
+    coils: tuple
+    layer: str
+    length_um: float
+    width_um: float
+    taps: object = None
+    feed: object = "end"
+    current: float = 1.0
+    note: str = ""
+
+
+# ==============================================================================
+# Table
+# ==============================================================================
+# Drawn core of layout/lna_core.py: lengths from the port label to the far
+# end (core coordinates in um). Pieces of one port are in series, from the
+# coil towards the devices. Capacitor tabs (TopMetal1, 4 um) and via risers
+# add under 3 pH each and are left out.
+STRAPS = [
+    # ---- VB1: reference diodes and L2 to the 25 pF of xcap1a..c ----------------
+    Strap("vb1_riser", "VB1", ("l2",), "Metal4", 202.5, 0.4,
+          note="VB1's capacitors lie in the bias row, 200 um below the RF strip"),
+    Strap("vb1_line", "VB1", ("l2",), "Metal4", 79.0, 0.4, feed="centre",
+          note="riser's foot between xcap1a and xcap1b; xcap1c left out"),
+    # ---- Q1 --------------------------------------------------------------------
+    Strap("b1_band", "B1", ("lg",), "Metal3", 159.775, 1.6, taps=6,
+          note="Q1's base band, port at its left end"),
+    Strap("e1_band", "E1", ("le",), "Metal4", 159.775, 1.1, taps=6,
+          note="Q1's emitter band, fed from its left end on 1.1 um Metal4"),
+    Strap("c1_band", "C1", ("lc1",), "Metal3", 146.25, 1.2, taps=6, feed=33.23,
+          note="Q1's collector band; port and xccpl's lead at x 47.76"),
+    # ---- node X: Lc1 and Le2 to the bypass Cbyp --------------------------------
+    Strap("x_line", "X", ("lc1", "le2"), "Metal3", 61.68, 0.4, feed="centre",
+          note="port midway between the two xcbyp tabs"),
+    # ---- Q2 --------------------------------------------------------------------
+    Strap("cp_tab", "CP", ("ls2",), "Metal5", 2.4, 4.0,
+          note="xccpl's bottom plate out to the port"),
+    Strap("b2_band", "B2", ("ls2",), "Metal3", 128.275, 1.6, taps=6,
+          note="Q2's base band, fed from its left end"),
+    Strap("e2_band", "E2", ("le2",), "Metal4", 128.25, 1.1, taps=6,
+          note="Q2's emitter band, fed from its right end on 1.1 um Metal4"),
+    Strap("pk_head", "PK", ("lpk",), "Metal1", 23.96, 0.3, taps=24, feed="centre",
+          note="rpk's head, contacted along its width"),
+    # ---- Q3 and the output -----------------------------------------------------
+    Strap("c3_band", "C3", ("lc3",), "Metal3", 56.2, 1.2, taps=3, feed=26.885,
+          note="Q3's collector band; port and xcout's lead at x 345.91"),
+    Strap("vc3f_riser", "VC3F", ("lc3",), "Metal4", 24.5, 0.4,
+          note="port down to the supply row's VC3F line"),
+    Strap("vc3f_line", "VC3F", ("lc3",), "Metal3", 185.28, 0.4,
+          note="VC3F's capacitors lie 185 um away, along a 0.4 um line"),
+    Strap("vc3f_caps", "VC3F", ("lc3",), "Metal3", 246.72, 0.4, taps=4,
+          note="xcvc3a..d tabs at 61.68 um pitch"),
+    Strap("e3_band", "E3", ("le3",), "Metal4", 60.955, 1.1, taps=3, feed=15.73,
+          note="Q3's emitter band, port at x 330"),
+    Strap("e3feed_head", "E3FEED", ("le3",), "Metal4", 2.0, 1.1,
+          note="port on re3's head; the floor devices are off in the band"),
+    Strap("rfout_riser", "RFOUT", (), "Metal4", 47.86, 0.4,
+          note="xcout's bottom plate up to the port, in series with the load"),
+    # ---- inside the core, between two devices: not placed ----------------------
+    Strap("xcbe_top", None, (), "Metal4", 6.22, 0.4,
+          note="Q1's base band to xcbe, in series with xcbe's 0.35 pF"),
+    Strap("xcbe_bottom", None, (), "Metal4", 21.24, 0.4,
+          note="xcbe to Q1's emitter band, in series with xcbe"),
+    Strap("xccpl_top", None, (), "Metal5", 12.22, 0.4,
+          note="Q1's collector band to xccpl, in series with xccpl"),
+    Strap("c2_band", None, (), "Metal3", 129.25, 1.2, taps=6, feed="centre",
+          note="Q2's collector band to the Cc3 leads at 51.4 and 113.1 um, "
+               "taken as centre-fed; C2 is no port"),
+    Strap("cc3_top_a", None, (), "Metal5", 12.22, 0.4, current=0.5,
+          note="Q2's collector band to xcc3a"),
+    Strap("cc3_top_b", None, (), "Metal5", 12.22, 0.4, current=0.5,
+          note="Q2's collector band to xcc3b"),
+    Strap("cc3_bottoms", None, (), "Metal4", 61.68, 0.4, current=0.5,
+          note="xcc3a's bottom plate to xcc3b's"),
+    Strap("cc3_riser", None, (), "Metal4", 42.46, 0.4,
+          note="Cc3 up to Q3's emitter band, in series with Q3's input"),
+    Strap("q3_emitter_band", None, (), "Metal4", 60.955, 1.1, taps=3,
+          note="Q3's emitter band fed by cc3_riser at its left end"),
+    Strap("xcout_top", None, (), "Metal5", 12.22, 0.4,
+          note="Q3's collector band to xcout, in series with the output"),
+]
+
+
+# ==============================================================================
+# Inductance
+# ==============================================================================
+
+def partial_inductance_nh(length_um, width_um, thickness_um):
+    """Partial self-inductance of a straight strip (Grover), nH."""
+    length = length_um * 1e-3
+    section = (width_um + thickness_um) * 1e-3
+    return 0.2 * length * (math.log(2.0 * length / section) + 0.5
+                           + section / (3.0 * length))
+
+
+def arm_current_square(distances, taps):
+    """Mean square of an arm's current over its length, as a share of the
+    band's: distances are the arm's taps from the feed, the last item the
+    arm's length; each tap draws 1/taps of the band's current."""
+    *points, length = distances
+    total, start, beyond = 0.0, 0.0, len(points)
+    for point in points + [length]:
+        total += (point - start) * (beyond / taps) ** 2
+        start = point
+        beyond -= 1
+    return total / length
+
+
+def strap_inductance_nh(strap):
+    """Inductance the strap adds from its feed to its load or the devices'
+    mean, nH."""
+    check(strap)
+    thickness = THICKNESS_UM[strap.layer]
+    length, width = strap.length_um, strap.width_um
+    if strap.taps is None:
+        if strap.feed == "end":
+            value = partial_inductance_nh(length, width, thickness)
+        else:
+            # two halves in parallel, each to a load at its end
+            value = partial_inductance_nh(length / 2, width, thickness) / 2
+    else:
+        feed = {"end": 0.0, "centre": length / 2}.get(strap.feed, strap.feed)
+        taps = [(index + 0.5) * length / strap.taps for index in range(strap.taps)]
+        value = 0.0
+        for arm, points in ((feed, [feed - tap for tap in taps if tap < feed]),
+                            (length - feed, [tap - feed for tap in taps if tap > feed])):
+            if arm > 0.0:
+                value += (partial_inductance_nh(arm, width, thickness)
+                          * arm_current_square(sorted(points) + [arm], strap.taps))
+    return value * strap.current ** 2
+
+
+# ==============================================================================
+# Checks
+# ==============================================================================
+
+def positive(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value > 0.0)
+
+
+def check(strap):
+    """Refuse an entry that cannot be a drawn strap."""
+    where = f"strap {strap.name!r}"
+    if not (isinstance(strap.name, str) and re.fullmatch(r"[a-z][a-z0-9_]*", strap.name)):
+        raise StrapError(f"{where}: name must be a lower-case word")
+    if strap.port is not None and strap.port not in PORTS:
+        raise StrapError(f"{where}: unknown port {strap.port!r}")
+    if not isinstance(strap.coils, tuple) or any(coil not in COILS for coil in strap.coils):
+        raise StrapError(f"{where}: coils {strap.coils!r} are not all of {sorted(COILS)}")
+    if strap.port is None and strap.coils:
+        raise StrapError(f"{where}: a strap not placed adds to no coil")
+    if strap.layer not in THICKNESS_UM:
+        raise StrapError(f"{where}: unknown layer {strap.layer!r}")
+    if not positive(strap.length_um):
+        raise StrapError(f"{where}: length {strap.length_um!r} um is not positive")
+    if not positive(strap.width_um):
+        raise StrapError(f"{where}: width {strap.width_um!r} um is not positive")
+    if strap.taps is not None and not (isinstance(strap.taps, int)
+                                       and not isinstance(strap.taps, bool)
+                                       and strap.taps >= 1):
+        raise StrapError(f"{where}: taps {strap.taps!r} is not a count of devices")
+    if strap.feed not in ("end", "centre"):
+        if strap.taps is None:
+            raise StrapError(f"{where}: a plain run is fed at its end or centre")
+        if not (isinstance(strap.feed, (int, float)) and not isinstance(strap.feed, bool)
+                and math.isfinite(strap.feed) and 0.0 <= strap.feed <= strap.length_um):
+            raise StrapError(f"{where}: feed {strap.feed!r} is not on the band")
+    if not (positive(strap.current) and strap.current <= 1.0):
+        raise StrapError(f"{where}: current share {strap.current!r} is not in (0, 1]")
+    if not isinstance(strap.note, str) or (strap.port is None and not strap.note.strip()):
+        raise StrapError(f"{where}: a strap not placed needs its reason")
+
+
+def check_table(straps):
+    names = [strap.name for strap in straps]
+    for strap in straps:
+        check(strap)
+        if names.count(strap.name) > 1:
+            raise StrapError(f"strap {strap.name!r} is listed twice")
+    missing = [port for port in PORTS if not any(strap.port == port for strap in straps)]
+    if missing:
+        raise StrapError(f"no strap for port {', '.join(missing)}")
+
+
+# ==============================================================================
+# Coils
+# ==============================================================================
+COIL_LINE = re.compile(r"^x(\w+)\s+\S+\s+\S+\s+coil\s+ind=\{(\S+?)n\*coil_(\w+)\}\s*$")
+
+
+def coil_values(root):
+    """Tuned value of each coil, nH, from its line `xNAME A B coil
+    ind={VALUEn*coil_NAME}`."""
+    values = {}
+    for coil, name in COILS.items():
+        found = []
+        for line in (root / name).read_text().splitlines():
+            match = COIL_LINE.match(line.strip())
+            if match and match.group(1) == coil:
+                if match.group(3) != coil:
+                    raise StrapError(f"{name}: x{coil} takes coil_{match.group(3)}")
+                found.append(match.group(2))
+        if len(found) != 1:
+            raise StrapError(f"{name}: no single line x{coil} ... coil "
+                             f"ind={{VALUEn*coil_{coil}}}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise StrapError(f"{name}: x{coil} value {found[0]!r}n is no number") from None
+        if not positive(value):
+            raise StrapError(f"{name}: x{coil} value {value} nH is not positive")
+        values[coil] = value
+    return values
+
+
+# ==============================================================================
+# Model
+# ==============================================================================
+
+def picohenry(value_nh):
+    """The value as the deck writes it, pH to 0.01."""
+    return round(value_nh * 1e3, 2)
+
+
+def render(straps=STRAPS, root=ROOT):
+    """The text of models/straps.sp."""
+    check_table(straps)
+    coils = coil_values(root)
+    values = {strap.name: picohenry(strap_inductance_nh(strap)) for strap in straps}
+    totals = {coil: sum(values[strap.name] for strap in straps if coil in strap.coils)
+              for coil in COILS}
+    for coil, total in totals.items():
+        if total >= coils[coil] * 1e3:
+            raise StrapError(f"straps of {coil} ({total:.2f} pH) reach its "
+                             f"{coils[coil]} nH")
+
+    def share(strap, coil):
+        return values[strap.name] / (coils[coil] * 1e3)
+
+    above = [(strap, coil) for strap in straps for coil in strap.coils
+             if share(strap, coil) > SHARE_AIM]
+    for strap, coil in above:
+        if not strap.note.strip():
+            raise StrapError(f"strap {strap.name!r} is above {SHARE_AIM:.0%} of "
+                             f"{coil} and needs its reason")
+
+    rule = "* " + "=" * 78
+    line = "* " + "-" * 78
+    out = [rule,
+           "* straps.sp  RF strap inductance of the drawn core",
+           rule,
+           "* Generated by models/straps.py from its table, which is the one place to",
+           "* edit; run `python3 models/straps.py` again after any change.",
+           "* Partial inductance of each strap from its drawn length, width and layer",
+           "* (Grover's straight strip, metal thickness from the kit's sg13g2_typ.itf);",
+           "* bands weighted by their tapped current. Inductance only: the extraction",
+           "* gives the wires' resistance.",
+           "",
+           line,
+           "* Part of each coil's tuned value left to the coil, 1 - straps / tuned",
+           line,
+           "* A coil is written ind={TUNEDn*coil_NAME} in circuit/lna.sp and match.sp."]
+    for coil in COILS:
+        members = [strap.name for strap in straps if coil in strap.coils]
+        text = ", ".join(members) if members else "no strap"
+        part = 1.0 - totals[coil] / (coils[coil] * 1e3)
+        out.append(f".param coil_{coil} = {part:.6f} ; {totals[coil]:.2f} pH of "
+                   f"{coils[coil]:g} nH, {text}")
+    if above:
+        out += ["", f"* Above {SHARE_AIM:.0%} of their coil:"]
+        for strap, coil in above:
+            out += comment(f"{strap.name} {share(strap, coil):.1%} of {coil}: {strap.note}",
+                           "*   ")
+
+    placed = [strap for strap in straps if strap.port is not None]
+    pins = [f"{port} {port}STRAP" for port in PORTS]
+    out += ["", line,
+            "* Straps at the core ports: the core port, then the coil's end",
+            line,
+            ".subckt straps " + " ".join(pins[:4])]
+    out += ["+ " + " ".join(pins[index:index + 4]) for index in range(4, len(pins), 4)]
+    for port in PORTS:
+        pieces = [strap for strap in placed if strap.port == port]
+        nodes = [f"{port}STRAP"] + [f"{port}_{index}" for index in range(1, len(pieces))]
+        nodes.append(port)
+        out.append(f"* {port}")
+        for index, strap in enumerate(pieces):
+            shares = ", ".join(f"{share(strap, coil):.1%} of {coil}" for coil in strap.coils)
+            out.append(f"l{strap.name} {nodes[index]} {nodes[index + 1]} "
+                       f"{values[strap.name]:.2f}p ; {describe(strap)}; "
+                       f"{shares or 'no coil'}")
+    out += [".ends straps", "",
+            line,
+            "* Not placed: inside the core between two devices, no port to hold them",
+            line]
+    for strap in straps:
+        if strap.port is None:
+            out += comment(f"{strap.name} {values[strap.name]:.2f} pH, {describe(strap)}: "
+                           f"{strap.note}", "* ")
+    return "\n".join(out) + "\n"
+
+
+def comment(text, indent):
+    """A comment wrapped to 80 columns."""
+    return textwrap.wrap(text, 80, initial_indent=indent,
+                         subsequent_indent="*" + " " * (len(indent) + 1))
+
+
+def describe(strap):
+    text = f"{strap.layer} {strap.length_um:g} x {strap.width_um:g} um, "
+    if strap.taps is None:
+        text += f"{strap.feed}-fed run"
+    elif strap.feed in ("end", "centre"):
+        text += f"{strap.feed}-fed band of {strap.taps}"
+    else:
+        text += f"band of {strap.taps} fed at {strap.feed:g} um"
+    if strap.current != 1.0:
+        text += f", {strap.current:g} of the current"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, default=OUTPUT)
+    arguments = parser.parse_args(argv)
+    try:
+        text = render()
+    except (StrapError, OSError) as error:
+        print(f"straps.py: {error}", file=sys.stderr)
+        return 1
+    arguments.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
