@@ -12,6 +12,7 @@
 .include $ROOT/circuit/match.sp
 .include $ROOT/models/coil.sp
 .include $ROOT/models/pad.sp
+.include $ROOT/models/straps.sp
 
 .include $ROOT/benches/fixture.sp
 

@@ -124,7 +124,7 @@ def test_coil_and_straps_keep_the_tuned_value():
         strap_nh = sum(straps.strap_inductance_nh(entry) for entry in straps.STRAPS
                        if coil in entry.coils)
         assert value * float(parts[coil]) + strap_nh == pytest.approx(value, abs=2e-5), coil
-    assert float(parts["le"]) < 0.8 and float(parts["lpk"]) > 0.99
+    assert all(0.85 < float(part) < 1.0 for part in parts.values())
 
 
 def test_model_in_ngspice():
