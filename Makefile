@@ -76,7 +76,8 @@ MODEL_CARDS   := $(patsubst %,build/model/spec/model/%/lna_model.inc,\
                    $(subst $(COMMA), ,$(SWEEP_CORNERS)))
 MODEL_INPUTS  := build/models/lna.osdi build/gds/lna_core.gds \
                  benches/model.py benches/fixture.sp pufstacklna/model.py \
-                 pufstacklna/twotone.py $(wildcard circuit/*.sp models/*.sp) \
+                 pufstacklna/twotone.py pufstacklna/compression.py \
+                 $(wildcard circuit/*.sp models/*.sp) \
                  signoff/pufstacklna.toml signoff/pufstacklna.limits.toml
 SWEEPS        := $(PYTHON) -m pufstacklna.sweeps --corner $(SWEEP_CORNERS)
 
