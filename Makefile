@@ -128,12 +128,13 @@ crossings: venv layout
 RECORD_BENCHES := $(BENCHES)
 RECORD_CORNERS := $(SWEEP_CORNERS)
 RECORD_DOC     := doc/extraction.rst
+RECORD_JOBS    := 3
 
 rc-record: venv layout model
 	-signoff sim extraction/rc.toml $(RECORD_BENCHES) --corner $(RECORD_CORNERS) \
-	  --samples 0 -j 3 --out build/extraction/rc
+	  --samples 0 -j $(RECORD_JOBS) --out build/extraction/rc
 	-signoff sim $(CONFIG) $(RECORD_BENCHES) --corner $(RECORD_CORNERS) \
-	  --samples 0 -j 3 --out build/extraction/c
+	  --samples 0 -j $(RECORD_JOBS) --out build/extraction/c
 	$(PYTHON) -m pufstacklna.extraction build/extraction/c/spec/values.csv \
 	  build/extraction/rc/spec/values.csv --benches "$(RECORD_BENCHES)" \
 	  --corners $(RECORD_CORNERS) --out $(RECORD_DOC)

@@ -356,9 +356,12 @@ def bias(canvas):
     for x in [84.0, 163.0]:
         canvas.rect("TopMetal1", dac_x + x - 0.8, BIAS_CAP_Y + 15.0, dac_x + x + 4.8,
                     BIAS_CAP_Y + 60.0)
+    # and on TopMetal2 through each plate's own TopVia2 array
     x_pad, y_pad = snap(dac_x + 79.0 + 37.5), BIAS_CAP_Y + 37.5
-    canvas.via("TopMetal1", "TopMetal2", x_pad, y_pad, top2_columns=3, top2_rows=3)
-    canvas.rect("TopMetal2", x_pad - 4.0, y_pad - 4.0, x_pad + 4.0, y_pad + 4.0)
+    for index in range(3):
+        canvas.via("TopMetal1", "TopMetal2", snap(dac_x + 37.5 + index * 79.0), y_pad,
+                   top2_columns=3, top2_rows=3)
+    canvas.rect("TopMetal2", dac_x + 33.5, y_pad - 4.0, dac_x + 199.5, y_pad + 4.0)
     nets["VB1"] = ("TopMetal2", x_pad, y_pad)
 
     # VB3: mirror to caps on Metal3 at y 44.5, on to the RF strip at x 350
@@ -424,15 +427,17 @@ def bias(canvas):
 # runs beside the emitter's Metal2 bar; emitters are joined on a Metal4 band
 # over that bar. Each band is fed near its centre from a port pad on
 # TopMetal2, where its coil lands, so that no band carries more than half its
-# row's current.
+# row's current. The emitter bands, Metal4 under Metal5, stay clear of the
+# collector and base bars: wider ones tripled the collector-emitter wire
+# capacitance, and 20 fF from C3 to E3 made Q3's output unstable at 20 GHz.
 RF_Y    = 268.0             # centre line in the core
 BAND_C  = (2.5, 5.5)        # Metal3, 3 um, 6 mA
 BAND_B  = (-3.7, -2.1)      # Metal3, base current only
-BAND_E  = (-1.6, 1.9)       # Metal4, 3.5 um, 7 mA
+BAND_E  = (-0.75, 0.75)     # Metal4, 1.5 um, 3 mA
 C_MID   = 4.0
 B_MID   = -2.9
-E_MID   = 0.15
-E_PLATE = (-1.7, 2.2)       # Metal5 over the emitter bands
+E_MID   = 0.0
+E_PLATE = (-0.75, 0.75)     # Metal5 over the emitter bands, 3 mA
 VB2_Y   = -7.5              # VB2 under the rows
 PAD     = 8.0               # port pads on TopMetal2, 3 x 3 TopVia2
 Q1_MIDDLE = 87.5
@@ -476,7 +481,7 @@ def emitter_plate(canvas, xs, nx):
                  "emitter plate, each half")
     for x in xs:
         canvas.via("Metal4", "Metal5", x + width / 2 - 0.7, sum(BAND_E) / 2,
-                   columns=columns(width - 1.0), rows=7, current=0.92)
+                   columns=columns(width - 1.0), rows=3, current=0.92)
 
 
 def pad(canvas, bottom, x, y, current, columns=8, rows=8, top_columns=5, top_rows=5):
@@ -721,24 +726,30 @@ def rf_row(canvas):
             # the plate's own return to the VSS grid; xcap3b's, past the
             # tie rail, inside the grid's corner by re3
             finger = snap(x + side * (0.8 if top == "VB3" else 0.2))
-            canvas.rect("Metal5", finger - 1.2, ROW_RF_TOP, finger + 1.2, 259.4)
+            canvas.rect("Metal5", finger - 2.2, ROW_RF_TOP, finger + 2.2, 259.4)
             if top != "VB3":
                 canvas.via("Metal1", "Metal5", finger, sum(CHANNEL_RAIL) / 2, columns=3, rows=3)
                 canvas.rect("TopMetal2", finger - 4.0, 248.0, finger + 4.0, 261.6)
-            canvas.via("Metal5", "TopMetal2", finger, 258.3, top_columns=2, top_rows=2,
+            canvas.via("Metal5", "TopMetal2", finger, 258.3, top_columns=4, top_rows=2,
                        top2_columns=2, top2_rows=2)
     tie_rail(canvas.frame(0, sum(CHANNEL_RAIL) / 2 - (RAIL_BOTTOM + RAIL_TOP) / 2), 2.0, 418.0,
              "ptap1")
 
-    # ---- X: both bypass tops on Metal2 and Metal3 straps in the channel ------
+    # ---- X: both bypass tops on Metal2 and Metal3 straps in the channel,
+    # the pad midway so that each half of Cbyp sees 0.7 ohm -----------------
     x_middle = sum(X_STRAP) / 2
-    for metal in ["Metal2", "Metal3"]:
-        canvas.rect(metal, 35.0, X_STRAP[0], 162.5, X_STRAP[1])
+    canvas.rect("Metal2", 35.0, X_STRAP[0], 162.5, X_STRAP[1] + 1.3)
+    canvas.rect("Metal3", 35.0, X_STRAP[0], 162.5, X_STRAP[1])
     for x in [37.84, 159.75]:
         canvas.strap("TopMetal1", x - 2.5, ROW_RF_TOP - 0.8, x + 2.5, X_STRAP[1], 0.0, "X tab")
         canvas.via("Metal2", "TopMetal1", x, x_middle, columns=8, rows=8, top_columns=5,
                    top_rows=5)
-    ports["X"] = pad(canvas, "TopMetal1", 159.75, x_middle, 0.0)
+    canvas.via("Metal2", "TopMetal1", 96.5, x_middle, columns=8, rows=8, top_columns=5,
+               top_rows=5)
+    # smaller pad here, between E1's pad and xccpl's plate
+    canvas.via("TopMetal1", "TopMetal2", 96.5, x_middle, top2_columns=2, top2_rows=2)
+    canvas.rect("TopMetal2", 94.0, x_middle - 2.5, 99.0, x_middle + 2.5)
+    ports["X"] = ("TopMetal2", 96.5, x_middle)
 
     # ---- Q1: B1 and E1 from xcbe, C1 from xccpl, CP at xccpl's bottom ---------
     # B1: the base band widened under its stack, clear of the X strap
@@ -751,39 +762,42 @@ def rf_row(canvas):
     # E1: Q1's 5.5 mA from the plate's centre down to xcbe and up to the pad
     canvas.strap("Metal5", 80.0, ROW_RF_TOP, 86.3, RF_Y + E_PLATE[0] + 0.1, 5.5,
                  "E1 from xcbe")
-    ports["E1"] = pad(canvas, "Metal5", Q1_MIDDLE, RF_Y + E_MID, 5.5)
+    ports["E1"] = pad(canvas, "Metal5", Q1_MIDDLE, RF_Y + E_MID, 5.5, top_rows=1)
     c_band = RF_Y + C_MID
-    tab(canvas, 100.0, c_band + 1.2, 5.5, "C1 tab")
-    band_stack(canvas, 100.0, c_band, 5.5)
-    ports["C1"] = pad(canvas, "TopMetal1", 100.0, c_band, 5.5)
-    canvas.rect("Metal5", 117.0, ROW_RF_TOP, 123.0, X_STRAP[1] + 1.0)
-    ports["CP"] = pad(canvas, "Metal5", 120.0, x_middle, 0.0)
+    tab(canvas, 104.0, c_band + 1.2, 5.5, "C1 tab")
+    band_stack(canvas, 104.0, c_band, 5.5)
+    ports["C1"] = pad(canvas, "TopMetal1", 104.0, c_band, 5.5)
+    canvas.rect("Metal5", 118.0, ROW_RF_TOP, 124.0, X_STRAP[1] + 1.0)
+    ports["CP"] = pad(canvas, "Metal5", 121.0, x_middle, 0.0)
 
     # diodes' return: the channel rail meets the VSS grid beside E1's pad,
     # its TopVia2 above the plate's 1.64 um TopMetal1 spacing
-    canvas.via("Metal1", "TopMetal1", 108.0, 256.7, columns=3, rows=2, current=0.22)
-    canvas.rect("TopMetal1", 107.15, 256.7, 108.85, 258.5)
-    canvas.via("TopMetal1", "TopMetal2", 108.0, 258.5, current=0.22)
-    canvas.rect("TopMetal2", 105.0, 248.0, 111.0, 259.5)
-    ports["VSS"] = ("TopMetal2", 108.0, 258.5)
+    canvas.via("Metal1", "TopMetal1", 112.0, 256.7, columns=3, rows=2, current=0.22)
+    canvas.rect("TopMetal1", 111.15, 256.7, 112.85, 258.5)
+    canvas.via("TopMetal1", "TopMetal2", 112.0, 258.5, current=0.22)
+    canvas.rect("TopMetal2", 109.0, 248.0, 115.0, 259.5)
+    ports["VSS"] = ("TopMetal2", 112.0, 258.5)
 
     # ---- Q2: C2 to xcc3a and xcc3b, E2 and B2 pads ---------------------------
     for x in [221.43, 283.11]:
         tab(canvas, x, c_band + 1.2, 0.0, "C2 tab")
         band_stack(canvas, x, c_band, 2.75)
-    ports["E2"] = pad(canvas, "Metal5", Q2_MIDDLE, RF_Y + E_MID, 5.5)
+    ports["E2"] = pad(canvas, "Metal5", Q2_MIDDLE, RF_Y + E_MID, 5.5, top_rows=1)
     canvas.rect("Metal3", 246.0, 260.8, 254.0, RF_Y + BAND_B[1])
     ports["B2"] = pad(canvas, "Metal3", 250.0, 262.6, 0.0, rows=6, top_rows=3)
 
     # ---- Q3: E3 from both xcc3 bottoms, at least 5 um wide ------------------
     canvas.rect("Metal5", 249.5, 210.0, 255.0, 240.0)
     canvas.strap("Metal5", 300.0, ROW_RF_TOP, 312.5, 262.2, 4.8, "E3 from xcc3b")
-    canvas.strap("Metal5", 300.0, 255.7, 373.0, 262.2, 4.8, "E3 feed, 6.5 um")
-    canvas.strap("Metal5", 317.0, 255.7, 373.0, RF_Y + E_PLATE[1], 4.8, "E3 plate over Q3")
+    # E3: the Cc3 current enters Q3's emitter plate at its centre, where the pad is
+    canvas.strap("Metal5", 300.0, 255.7, 354.0, 262.2, 4.8, "E3 feed, 6.5 um")
+    canvas.strap("Metal5", 340.0, 255.7, 354.0, RF_Y + E_PLATE[1], 4.8, "E3 feed up to Q3, 14 um")
+    canvas.strap("Metal5", 319.0, RF_Y + E_PLATE[0], 375.2, RF_Y + E_PLATE[1], 2.4,
+                 "E3 plate over Q3, each half")
     for x in [327.0, 367.0]:
-        canvas.via("Metal4", "Metal5", x, RF_Y + 0.15, columns=10, rows=7, current=2.4)
-    canvas.via("Metal4", "Metal5", Q3_MIDDLE, RF_Y + 0.15, columns=10, rows=7, current=4.8)
-    ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y + E_MID, 4.8)
+        canvas.via("Metal4", "Metal5", x, RF_Y, columns=6, rows=3, current=2.4)
+    canvas.via("Metal4", "Metal5", Q3_MIDDLE, RF_Y, columns=10, rows=3, current=4.8)
+    ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y - 1.35, 4.8)
     # C3: xcout's top to Q3's collector band, RFOUT at its bottom plate
     tab(canvas, 360.0, c_band + 1.2, 4.8, "C3 tab")
     band_stack(canvas, 360.0, c_band, 4.8)
@@ -875,18 +889,20 @@ def core(canvas):
     pmos_left = nets["VDD"][1] - 66.5
     supply_grid(canvas, pmos_left)
     labels["VDD"] = [("TopMetal2",) + feed_points["VDD"], nets["VDD"]]
-    labels["VSS"] = [buffer_points["VSS"], ports["VSS"], nets["VSS"]]
+    labels["VSS"] = [ports["VSS"], buffer_points["VSS"], nets["VSS"]]
     labels["PK"] = [stack_points["PK"]]
     labels["E3FEED"] = [buffer_points["E3FEED"]]
 
     # ---- bias nets up to the strip -------------------------------------------
     # VB1: diodes down to the bias row's VB1 line (Metal4 at y 45.5)
     x, y = at(stack_points, "VB1")
-    canvas.vwire("Metal4", x, BIAS_CAP_Y + LANDING_Y - 2.2, y, WIRE)
+    # 2 um wide: the diodes' node near Q1 stays an AC ground
+    canvas.vwire("Metal4", x, BIAS_CAP_Y + LANDING_Y - 2.2, y, 2.0)
     labels["VB1"] = [nets["VB1"]]
     # VB3: bias Metal3 line (y 44.5) up to Q3's base band, then on Metal3 under
     # the floor devices to xdiode3
-    canvas.vwire("Metal4", VB3_X, BIAS_CAP_Y + LANDING_Y - 3.2, RF_Y + B_MID + 0.2, WIRE)
+    # 2 um wide, so that xcap3a decouples Q3's base too
+    canvas.vwire("Metal4", VB3_X, BIAS_CAP_Y + LANDING_Y - 3.2, RF_Y + B_MID + 0.2, 2.0)
     canvas.via("Metal3", "Metal4", VB3_X, BIAS_CAP_Y + LANDING_Y - 3.0)
     canvas.via("Metal3", "Metal4", VB3_X, RF_Y + B_MID)
     x, y = at(buffer_points, "VB3")
@@ -924,6 +940,10 @@ def core(canvas):
 # Main
 # ==============================================================================
 
+INNER_LABELS = [("xbias/VB3", 373.0, RF_Y - 4.0),          # Q3's base band
+                ("xstack/C2", Q2_MIDDLE, RF_Y + C_MID)]    # Q2's collector band
+
+
 def strap_table():
     """The straps drawn with their currents, widest margin last."""
     lines = ["%-28s %-10s %7s %8s %8s %8s" % ("strap", "layer", "width", "length", "mA",
@@ -943,6 +963,12 @@ def build(path):
     for port in PORTS:
         for layer, x, y in labels[port]:
             canvas.label(layer, port, x, y)
+    # Inner nets of the npn rows, labelled where the devices sit: on the rc
+    # extraction every npn terminal joins its net's root node, which Magic
+    # otherwise puts wherever it likes (for VB3 in the bias strip, 83 ohm of
+    # riser from Q3's bases, which then oscillated at 10 GHz).
+    for name, x, y in INNER_LABELS:
+        canvas.label("Metal3", name, x, y)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
     box = top.dbbox()
