@@ -148,7 +148,7 @@ layout: build/gds/lna_core.gds
 
 build/gds/lna_core.gds: layout/lna_core.py layout/canvas.py
 	mkdir -p build/gds
-	$(KLAYOUT) -r layout/lna_core.py -rd out=$@
+	$(KLAYOUT) -r layout/lna_core.py -rd out=$@ -rd table=1
 
 layout-plot: layout
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/lna_core.gds \

@@ -397,17 +397,85 @@ largest step.
 7. Layout
 =========
 
-The core is 445.0 by 274.2 um (0.122 mm2), drawn by layout/lna_core.py
+The core is 490.0 by 278.3 um (0.136 mm2), drawn by layout/lna_core.py
 from the kit's PCells. The RF strip runs along the top edge in signal
-order, with Q1's six instances and the two VB1 reference diodes in one row,
-then Q2, Q3, the floor devices and RFOUT. The capacitor rows lie under it,
-X's bypass beneath the stack, and the DAC is one common-centroid array with
-dummies at its ends. The core passes the kit's DRC and LVS and is extracted
-with its wire capacitance for every bench (signoff/lna_core.toml).
+order: Q1's six instances with the two VB1 reference diodes at the row's
+centre, Q2, Q3, the two floor devices, re3, and VB3's reference on one
+star point with re3. The RF capacitors lie in a row under the devices they
+serve, the supply row (VDD and VC3F decoupling) under them, the bias
+capacitors under that, and the bias strip (DAC and PMOS mirror) at the
+bottom. xrfeed stands in a column at the right edge beside the VDD spine.
 
-The core's ports are those of circuit/lna_core.sp: VDD, VSS, IREF, TRIM0
-to TRIM3, and the coil and ladder terminals VB1, B1, E1, C1, X, CP, B2, E2,
-PK, C3, VC3F, E3, E3FEED and RFOUT. The picture comes from
+Each band of an npn row is fed at its centre from a port pad on TopMetal2,
+where the coil lands, so that no band carries more than half its row's
+current. The emitter bands are Metal4 under Metal5, 1.5 um wide and clear
+of the collector and base bars (doc/failures.rst, section 4.5); the
+collector bands are 3 um of Metal3. VDD and VSS run on TopMetal2 as two
+combs that never cross: VSS down the left edge, over the DAC and over the
+RF row to re3's star, VDD down the right edge, over the PMOS mirror and
+over the supply row. The pins lie where the currents enter: VDD at xrfeed
+and over the mirror, VSS at the VB1 diodes' star beside E1's pad, at re3's
+star and over the DAC. Every strap and via array that carries a branch
+current is drawn with that current, and the script refuses one that
+exceeds the kit's density limits (Metal1 1 mA/um, Metal2 to Metal5
+2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um; 0.4 mA a Via1 to Via4
+cut, 1.4 mA a TopVia1 and 10 mA a TopVia2 cut). ``make layout`` prints the
+straps with their widths, currents and limits.
+
+The table below gives the branches that carry the core's currents and how
+they are drawn (layout/lna_core.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Branch
+     - Current
+     - Drawn as
+   * - VDD to xrfeed to VC3F
+     - 4.8 mA
+     - TopMetal2 straps of 23 and 25.5 um; each rppd head into a stack of
+       144 cuts a level, 12 TopVia1 and 3 TopVia2; VC3F on 5 um TopMetal1
+       to the floor devices and the VC3F pad
+   * - E3FEED through re3 to VSS
+     - 4.8 mA
+     - 36 Via1 cuts into re3's upper head; its lower head through 54 cuts
+       onto a 4 um Metal2 star shared with xemitter3, then 40 cuts a level,
+       6 TopVia1 and 2 TopVia2 to the VSS grid
+   * - PK through rpk into Q2's collector band
+     - 5.5 mA
+     - a 24 um pad over rpk's head, 72 cuts a level, 20 TopVia1 and 10
+       TopVia2; 58 Via1 cuts into the 3 um collector band
+   * - Q1's emitters to E1, Q2's to E2
+     - 5.5 mA
+     - Metal4 and Metal5 bands of 1.5 um each, fed at the centre (2.75 mA
+       a half), Via4 arrays over every device, 5 TopVia1 and 9 TopVia2
+   * - Q3's collectors from C3, Q1's from C1
+     - 4.8, 5.5 mA
+     - 3 um Metal3 bands fed from a 5 um TopMetal1 tab through 60 cuts, 15
+       TopVia1 and 9 TopVia2
+   * - Q3's input from Cc3
+     - RF
+     - Metal5 6.5 um along the channel and 14 um up to Q3's emitter plate
+       at its centre
+   * - VB1 diodes to VSS
+     - 0.22 mA
+     - their own Metal1 and stack to the VSS pin beside E1's pad, with Q1's
+       emitter return
+
+The core passes the kit's DRC and LVS, and the project's own LU.b and
+wide-line rules (``make rules``). Its analog configuration,
+signoff/lna_core.toml, extracts it with wire resistance as well as
+capacitance and holds the core's gain at 6 GHz at code 8 to 8 dB at the
+four CI corners (section 9); every other bench simulates the
+capacitance-only extraction. The core's ports are those of
+circuit/lna_core.sp: VDD, VSS, IREF, TRIM0 to TRIM3, and the coil and
+ladder terminals VB1, B1, E1, C1, X, CP, B2, E2, PK, C3, VC3F, E3, E3FEED
+and RFOUT. No extraction here gives inductance, so every bench carries each
+RF strap's partial inductance from its drawn length and width as a bench
+model, models/straps.sp, written by models/straps.py; each coil is drawn as
+its tuned value less its straps. Every placed strap is under 10% of its
+coil (the largest, X's, is 7.0% of Lc1). The picture comes from
 ``make layout-plot``.
 
 .. image:: layout.png

@@ -250,3 +250,89 @@ operating point converged, and the bench took the warning for a failed run.
 The bench runner now passes the stepping warnings of an operating point; an
 operating point that fails every method still stops the run with an error
 (pufstacklna/bench.py).
+
+4. Core drawn for its currents
+==============================
+
+Each failure met while redrawing the core for its currents, and judging it
+with its wire resistance, is kept here with its cause and its fix. The
+figures are from single runs of the sparam and stability benches at tt, or
+of a short deck with an operating point and a small-signal analysis at
+code 8, on the extraction named.
+
+4.1 No gain with wire resistance
+--------------------------------
+
+The first drawn core met every row on the capacitance-only extraction and
+had no gain on the ``rc`` one: Q3's 4.8 mA reached its feed resistor
+through 0.4 um Metal3 and Metal4 lines some 300 um long and single via
+cuts, so Q3 sat at 0.17 V collector to emitter (S21 least -0.94 dB at tt).
+Supply and ground now run on TopMetal2 with pins where the currents enter,
+xrfeed and re3 sit beside Q3, and every strap and via array is drawn with
+its current, which layout/canvas.py checks against the kit's limits.
+
+4.2 One TopVia2 cut in Q1's emitter
+-----------------------------------
+
+The first port pads stood on one TopVia2 and one TopVia1 cut. With the
+coil Le landing on E1's pad, 1.7 ohm sat in Q1's emitter, which the base
+sees as a series capacitance of 1/(wT R), about 1 pF: S21 at 3.1 GHz fell
+from 11.7 to 7.3 dB on ``rc``. Every pad now has 3 x 3 TopVia2 and up to
+5 x 5 TopVia1 cuts, and E1's resistance to its coil is 0.47 ohm.
+
+4.3 The ladder's shunt coil returned through a riser
+----------------------------------------------------
+
+L2 returned to VB1 at the reference diodes, 200 um of 0.4 um Metal4 away
+from VB1's 25 pF: 2.8 dB of S21 at 3.1 GHz on ``rc``. VB1's pin is now a
+pad on the capacitors, and Q3's base decoupling (xcap3b) moved from the
+bias row to the RF row beside Q3, its place taken by a VC3F capacitor.
+
+4.4 TopMetal1 bridges between MIM plates
+----------------------------------------
+
+The three VB1 plates joined by TopMetal1 bridges came out 23 ohm apart in
+Magic's extraction. Each plate now has its own 3 x 3 TopVia2 array and the
+plates are joined on TopMetal2 (0.12 ohm from the pin).
+
+4.5 Wide emitter bands and C3 to E3 capacitance
+-----------------------------------------------
+
+Emitter bands widened to 3.5 um for current ran over the collector and base
+bars and raised Q3's collector-to-emitter wire capacitance from 7.7 to
+19.6 fF. On the capacitance-only extraction k fell to 0.19 at 20 GHz at tt
+(S22 above 1) and CI failed k_min at every corner (-0.66 at slow_hot).
+Without that capacitance alone k was 4.7. The bands are back to 1.5 um,
+Metal4 under Metal5, clear of the bars, and fed at their centres, and
+Q3's input now reaches its emitter plate at the centre; k is 1.84 at tt.
+
+4.6 Q3 oscillating on its base's wire resistance
+------------------------------------------------
+
+On ``rc`` k was -0.77 at 10.3 GHz at tt. On that extraction every npn13G2
+terminal joins its net's root node, and for VB3, which has no pin, Magic
+put that node in the bias strip: Q3's bases sat 83 ohm from their
+decoupling, and a common-base stage with resistance in its base has a
+negative output resistance. Q3's base band and Q2's collector band now
+carry labels of their inner nets at the devices, and k is 1.71 on ``rc``.
+
+4.7 Layout rules met on the way
+-------------------------------
+
+TopMetal2 wider than 30 um needs slits (Slt.c.TM2), so the wide straps are
+pairs of 17 to 25 um with 5 um between them (TM2.bR). A via stack at re3's
+star put TopMetal1 on xcvc3d's plate and shorted VC3F to VSS, and another
+put TopVia1 over the MIM (MIM.d); both stacks moved clear of the plates,
+whose TopMetal1 must also stay 1.64 um from any other TopMetal1 (TM1.b).
+
+4.8 Start-up read before it ended
+---------------------------------
+
+The function bench read the start-up current from 290 to 300 ns, and on
+the redrawn core at slow_cold that read -1.01% against the code sweep's
+(project row ``startup``, 1% at most; -0.95% on the first drawn core). The
+core current there reaches 10.79 mA at 300 ns and 10.86 mA at 350 ns, of
+10.87 mA settled: VB1's 25 pF charges from the code 0 current until the
+pins take the trimmed code at 150 ns. The part was starting up, not stuck,
+so the bench now starts its tone at 350 ns and reads the start-up current
+from 340 to 350 ns (-0.06% at slow_cold); the row's limit is unchanged.

@@ -484,13 +484,14 @@ def emitter_plate(canvas, xs, nx):
                    columns=columns(width - 1.0), rows=3, current=0.92)
 
 
-def pad(canvas, bottom, x, y, current, columns=8, rows=8, top_columns=5, top_rows=5):
+def pad(canvas, bottom, x, y, current, columns=8, rows=8, top_columns=5, top_rows=5,
+        top2=3, size=PAD):
     """Port pad on TopMetal2 over a via stack from bottom, centred at (x, y).
     The coil lands here, so every cut level is an array: an emitter pad's
     resistance shows at the base multiplied by beta, as a capacitance."""
     canvas.via(bottom, "TopMetal2", x, y, columns=columns, rows=rows, top_columns=top_columns,
-               top_rows=top_rows, top2_columns=3, top2_rows=3, current=current)
-    canvas.rect("TopMetal2", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+               top_rows=top_rows, top2_columns=top2, top2_rows=top2, current=current)
+    canvas.rect("TopMetal2", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     return ("TopMetal2",) + canvas.absolute(x, y)
 
 
@@ -689,6 +690,7 @@ ROW_SUPPLY_Y = 136.0        # lower edge of the supply row
 ROW_RF_TOP   = 254.38       # upper edge of the RF capacitor row
 CHANNEL_RAIL = (255.45, 257.05)
 X_STRAP      = (257.6, 261.6)
+C_PAD_Y      = 274.0            # collector pads above their bands, off the emitters
 VB3_LINE     = (261.5, 263.5)   # Metal3, Q3's base band to xcap3b and xdiode3
 PORTS = ["VDD", "VSS", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VB1", "B1", "E1",
          "C1", "X", "CP", "B2", "E2", "PK", "C3", "VC3F", "E3", "E3FEED", "RFOUT"]
@@ -764,9 +766,9 @@ def rf_row(canvas):
                  "E1 from xcbe")
     ports["E1"] = pad(canvas, "Metal5", Q1_MIDDLE, RF_Y + E_MID, 5.5, top_rows=1)
     c_band = RF_Y + C_MID
-    tab(canvas, 104.0, c_band + 1.2, 5.5, "C1 tab")
+    tab(canvas, 104.0, C_PAD_Y + 3.0, 5.5, "C1 tab")
     band_stack(canvas, 104.0, c_band, 5.5)
-    ports["C1"] = pad(canvas, "TopMetal1", 104.0, c_band, 5.5)
+    ports["C1"] = pad(canvas, "TopMetal1", 104.0, C_PAD_Y, 5.5)
     canvas.rect("Metal5", 118.0, ROW_RF_TOP, 124.0, X_STRAP[1] + 1.0)
     ports["CP"] = pad(canvas, "Metal5", 121.0, x_middle, 0.0)
 
@@ -790,20 +792,25 @@ def rf_row(canvas):
     canvas.rect("Metal5", 249.5, 210.0, 255.0, 240.0)
     canvas.strap("Metal5", 300.0, ROW_RF_TOP, 312.5, 262.2, 4.8, "E3 from xcc3b")
     # E3: the Cc3 current enters Q3's emitter plate at its centre, where the pad is
-    canvas.strap("Metal5", 300.0, 255.7, 354.0, 262.2, 4.8, "E3 feed, 6.5 um")
-    canvas.strap("Metal5", 340.0, 255.7, 354.0, RF_Y + E_PLATE[1], 4.8, "E3 feed up to Q3, 14 um")
-    canvas.strap("Metal5", 319.0, RF_Y + E_PLATE[0], 375.2, RF_Y + E_PLATE[1], 2.4,
+    # The feed keeps 2.2 um above xcout's RFOUT plate and the plate stops short
+    # of the C3 tab: each fF from Q3's output to its input costs k at 20 GHz.
+    canvas.strap("Metal5", 300.0, 257.2, 354.0, 262.2, 4.8, "E3 feed, 5 um")
+    canvas.rect("Metal5", 300.0, ROW_RF_TOP, 312.5, 257.2)
+    canvas.strap("Metal5", 340.0, 257.2, 354.0, RF_Y + E_PLATE[1], 4.8, "E3 feed up to Q3, 14 um")
+    canvas.strap("Metal5", 319.0, RF_Y + E_PLATE[0], 362.0, RF_Y + E_PLATE[1], 2.4,
                  "E3 plate over Q3, each half")
-    for x in [327.0, 367.0]:
+    for x in [327.0]:
         canvas.via("Metal4", "Metal5", x, RF_Y, columns=6, rows=3, current=2.4)
     canvas.via("Metal4", "Metal5", Q3_MIDDLE, RF_Y, columns=10, rows=3, current=4.8)
     ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y - 1.35, 4.8)
     # C3: xcout's top to Q3's collector band, RFOUT at its bottom plate
-    tab(canvas, 360.0, c_band + 1.2, 4.8, "C3 tab")
-    band_stack(canvas, 360.0, c_band, 4.8)
-    ports["C3"] = pad(canvas, "TopMetal1", 360.0, c_band, 4.8)
-    canvas.rect("Metal5", 373.8, 230.0, 378.8, 262.0)
-    ports["RFOUT"] = pad(canvas, "Metal5", 376.3, x_middle, 0.0)
+    tab(canvas, 368.0, C_PAD_Y + 3.0, 4.8, "C3 tab")
+    band_stack(canvas, 368.0, c_band, 4.8)
+    ports["C3"] = pad(canvas, "TopMetal1", 368.0, C_PAD_Y, 4.8)
+    # RFOUT low in the channel and small, clear of VB3's line
+    canvas.rect("Metal5", 373.8, 230.0, 378.8, 260.2)
+    ports["RFOUT"] = pad(canvas, "Metal5", 376.3, 258.0, 0.0, top_columns=2, top_rows=2,
+                         top2=2, size=5.0)
     # VB3: xcap3b's top to a 2 um Metal3 line that reaches Q3's base band
     tab(canvas, 386.0, VB3_LINE[1], 0.0, "VB3 tab")
     canvas.via("Metal3", "TopMetal1", 386.0, sum(VB3_LINE) / 2, columns=8, rows=4,
@@ -815,7 +822,7 @@ def rf_row(canvas):
     canvas.strap("TopMetal1", 449.0, 180.0, 454.0, c_top + 4.5, 4.8, "VC3F up the right column")
     canvas.strap("TopMetal1", 405.0, c_top, 454.0, c_top + 4.5, 4.8, "VC3F to the floor devices")
     band_stack(canvas, 410.67, c_band, 3.0)
-    ports["VC3F"] = pad(canvas, "TopMetal1", 410.67, c_band, 4.8)
+    ports["VC3F"] = pad(canvas, "TopMetal1", 410.67, C_PAD_Y, 4.8)
     return ports
 
 

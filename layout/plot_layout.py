@@ -9,8 +9,8 @@ import os
 import pya
 
 WIDTH, HEIGHT = 900, 580
-# drawn layers only: devices, metals and the MIM plates
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0),
+# drawn layers only: devices, metals, the supply grid and the MIM plates
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (36, 0),
          (31, 0), (128, 0)}
 
 gds = globals().get("gds", "build/gds/lna_core.gds")

@@ -39,6 +39,7 @@ ladder's two capacitors and the pad stay outside it as bench models.
 | Drawn core | circuit/lna_core.sp, layout/lna_core.py |
 | Top cell `lna` | circuit/lna.sp |
 | Coil (Q of 10) and pad models | models/coil.sp, models/pad.sp |
+| RF strap inductance (generated) | models/straps.sp, from models/straps.py |
 | Trim procedure, measurements and model fit | pufstacklna/ |
 | Behavioural model (Verilog-A) | models/lna.va |
 | Own layout rules (LU.b, wide-line spacing) | pufstacklna/layout_rules.py |
@@ -87,16 +88,28 @@ corners, extracted core, trimmed code).
 
 ## 3. Layout
 
-The core is 445.0 by 274.2 um (0.122 mm2), drawn by layout/lna_core.py
-from the kit's PCells. The RF strip runs along the top edge in signal order:
-Q1's six instances with the two VB1 diodes at the row's centre, Q2, then Q3,
-the floor devices and RFOUT. The capacitor rows lie under it, X's bypass
-beneath the stack. The DAC is one common-centroid array of two rows with
-dummies at the ends, and the PMOS mirror's three outputs interleave over
-three rows in one NWell. `signoff run signoff/lna_core.toml` passes drc,
-lvs and pex, its idle-current row at tt, slow_cold and fast_cold, and
-catches the planted layout fault (tests/faults/mirror_finger_swap.patch) by
-LVS. The picture comes from `make layout-plot`.
+The core is 490.0 by 278.3 um (0.136 mm2), drawn by layout/lna_core.py
+from the kit's PCells and drawn for its currents as well as for LVS. VDD
+and VSS run on TopMetal2 as two combs that never cross, with pins where
+the currents enter (VDD at xrfeed and over the PMOS mirror, VSS at re3's
+star, at the VB1 diodes' star beside E1's pad and over the DAC). Every
+strap and via array that carries a branch current is drawn with that
+current, and the script refuses one above the kit's density limits;
+`make layout` prints them. The RF strip runs along the top edge in signal
+order, each npn row's bands fed at their centres from TopMetal2 port pads
+where the coils land, with the RF capacitors in a row under the devices
+they serve. VB3's reference returns with re3 on one star point, the VB1
+diodes with Q1's emitter return.
+
+`signoff run signoff/lna_core.toml` passes drc, lvs and pex with wire
+resistance (`rc`), the core's gain at 6 GHz at code 8 (at least 8 dB) at
+tt, slow_cold, slow_hot and fast_cold, and catches the planted layout fault
+(tests/faults/mirror_finger_swap.patch) by LVS. Every other bench runs on
+the capacitance-only extraction and carries each RF strap's inductance
+from models/straps.sp, which models/straps.py writes from the drawn sizes.
+`make rc-record` runs every bench on both extractions and writes
+doc/extraction.rst. The picture, with the TopMetal2 grid, comes from
+`make layout-plot`.
 
 ![lna_core](doc/layout.png)
 
@@ -114,6 +127,7 @@ LVS. The picture comes from `make layout-plot`.
 | `make model-fit`, `make two-tone`, `make trim-sweep` | the model bench at the four corners, then the model alone: S-parameters against the transistors, the two-tone sweep and the trim-code sweep, with records in build/sweeps and the plots doc/model_fit.png, doc/two_tone.png and doc/trim_sweep.png, outside CI |
 | `make two-tone-transistors` | the transistors' own two-tone sweep at 4 GHz at tt and slow_cold (records/records.toml), outside CI |
 | `make crossings` | every bench once at the five crossings of crossings/crossings.toml, outside CI |
+| `make rc-record` | every bench once at the four CI corners on the `rc` extraction (extraction/rc.toml) and on the capacitance-only one, and doc/extraction.rst from both, outside CI |
 
 On a fresh machine `make` and `make test` set themselves up: the Makefile
 makes a Python environment under build/venv with numpy, scipy,
