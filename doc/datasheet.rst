@@ -107,14 +107,16 @@ Q3's collector, which the 1.5 V limit on VCE was checked for only with
 The table below gives each figure at the four CI corners: tt (1.8 V,
 27 C), slow_cold and slow_hot (ss with worst-case passives and bipolars,
 1.71 V, -20 and 85 C) and fast_cold (ff with best-case passives and
-bipolars, 1.89 V, -20 C). Every figure comes from
-``signoff sim signoff/pufstacklna.toml`` with every bench at those corners
-(2026-12-24, build/corners), on the extracted core; the CI run of
-``signoff run`` judges the same rows on the same netlists. Each RF figure is
-taken at the code that the trim procedure picks at the corner (8, and 7 at
-fast_cold). Trim figures are the worst of 10 mismatch samples per corner.
-The source column says whether a figure comes from the extracted core or
-from the model.
+bipolars, 1.89 V, -20 C). Every figure comes from the CI run of
+``signoff run`` on each configuration in signoff/ in a fresh clone
+(2026-12-24), on the redrawn core with every RF strap's inductance in the
+benches: the capacitance-only extraction for signoff/pufstacklna.toml and
+the extraction with wire resistance (``rc``) for the core's own row of
+signoff/lna_core.toml. Each RF figure is taken at the code that the trim
+procedure picks at the corner (8, and 7 at fast_cold). Trim figures are the
+worst of 10 mismatch samples per corner. The source column says whether a
+figure comes from the extracted core or from the model; the same rows on
+both extractions are in doc/extraction.rst.
 
 .. list-table::
    :header-rows: 1
@@ -132,55 +134,55 @@ from the model.
    * - S21, least (dB)
      - 3.1 to 10.6 GHz
      - 8 dB min
-     - 11.69
-     - 12.15
-     - 9.48
-     - 12.96
+     - 11.55
+     - 12.04
+     - 9.31
+     - 12.98
      - extracted
      - sparam
    * - S21 at 6 GHz (dB)
      - trimmed code
      - none
-     - 12.50
-     - 12.69
-     - 10.93
-     - 13.55
+     - 12.64
+     - 12.86
+     - 11.08
+     - 13.67
      - extracted
      - sparam
    * - S11, greatest (dB)
      - 3.1 to 10.6 GHz
      - -7 dB max
-     - -9.77
-     - -9.28
-     - -10.16
-     - -8.69
+     - -9.20
+     - -8.68
+     - -9.60
+     - -8.34
      - extracted
      - sparam
    * - S22, greatest (dB)
      - 3.1 to 10.6 GHz
      - none
-     - -0.74
-     - -0.77
-     - -0.75
-     - -0.72
+     - -0.61
+     - -0.64
+     - -0.61
+     - -0.61
      - extracted
      - sparam
    * - Noise figure, greatest (dB)
      - 3.1 to 10.6 GHz, .noise, 290 K source
      - 5 dB max (stretch 4 dB)
-     - 2.98
-     - 2.83
-     - 4.14
-     - 2.15
+     - 2.97
+     - 2.82
+     - 4.12
+     - 2.14
      - extracted
      - noise
    * - Rollett k, least
      - 0.1 to 20 GHz, 16 codes
      - above 1
-     - 4.06
-     - 4.14
-     - 4.47
-     - 3.40
+     - 2.47
+     - 2.80
+     - 2.79
+     - 1.82
      - extracted
      - stability
    * - abs(delta), greatest
@@ -195,64 +197,82 @@ from the model.
    * - Gain change (dB)
      - 6 GHz, -18 dBm against -40 dBm
      - 1 dB max
-     - 0.011
-     - 0.065
-     - 0.009
-     - 0.035
+     - 0.007
+     - 0.062
+     - 0.013
+     - 0.029
      - extracted
      - compression
    * - IIP3 (dBm)
      - 4.0 and 4.1 GHz, two tones
      - -10 dBm min (stretch -5 dBm)
-     - -2.41
-     - -0.44
-     - -5.09
-     - 1.22
+     - -4.14
+     - -2.01
+     - -5.83
+     - -1.27
      - model
      - model
    * - Model S21 error (dB)
-     - 6 GHz, model against transistors
+     - 6 GHz, codes 4 and 12 (not fitted), worst
      - 1 dB max
-     - 0.008
-     - 0.010
-     - 0.013
-     - 0.006
+     - 0.106
+     - 0.077
+     - 0.112
+     - 0.246
      - model, extracted
+     - model
+   * - Model S21 error at the fitted code (dB)
+     - 6 GHz, trimmed code
+     - none
+     - 0.001
+     - 0.009
+     - 0.013
+     - 0.010
+     - model, extracted
+     - model
+   * - Model gain change (dB)
+     - 6 GHz, -18 dBm against -40 dBm
+     - none
+     - 0.19
+     - 0.12
+     - 0.25
+     - 0.13
+     - model
      - model
    * - Supply power (mW)
      - code 8, IREF included
      - 22 mW max at tt
-     - 20.11
-     - 18.73
-     - 18.48
-     - 21.29
+     - 20.13
+     - 18.75
+     - 18.50
+     - 21.31
      - extracted
      - function
    * - Gain from power-up (dB)
      - 6 GHz, trimmed code
      - 8 dB min
-     - 12.22
-     - 12.41
-     - 10.61
-     - 13.31
+     - 12.37
+     - 12.59
+     - 10.78
+     - 13.44
      - extracted
      - function
    * - Core current error after trim (%)
      - 10 mismatch samples
      - 5% max
+     - 1.92
+     - 2.06
+     - 1.91
      - 1.80
-     - 1.84
-     - 1.71
-     - 1.83
      - extracted
      - trim
    * - DAC step, largest (%)
      - 10 mismatch samples
      - 7% max
-     - 4.46
-     - 4.43
-     - 4.31
-     - 4.39
+     - 4.60
+     - 4.57
+     - 4.44
+     - 4.54
      - extracted
      - trim
    * - VCE of any npn13G2, greatest (V)
@@ -261,25 +281,34 @@ from the model.
      - 1.36
      - 1.38
      - 1.40
-     - 1.39
+     - 1.40
      - extracted
      - vce
    * - Forward VBC, greatest (V)
      - -18 dBm at 6 GHz
      - 0.3 V max (project)
      - 0.05
-     - 0.24
+     - 0.25
      - 0.11
      - 0.03
      - extracted
      - vce
+   * - Core gain at 6 GHz (dB)
+     - code 8, core in its top cell
+     - 8 dB min (core)
+     - 11.92
+     - 12.10
+     - 10.36
+     - 13.11
+     - extracted rc
+     - core
 
 Both stretch rows miss at slow_hot and gate nothing: the noise figure
-(4.14 dB against 4 dB) and IIP3 (-5.09 dBm against -5 dBm). The untrimmed
+(4.12 dB against 4 dB) and IIP3 (-5.83 dBm against -5 dBm). The untrimmed
 core current at code 8 lies between 0.94 and 1.16 of its 10.9 mA target
 over the 40 samples, so every part reaches the target within the DAC's
-range. At the five crossings of the specification's ranges, run outside CI
-(doc/crossings.rst), every row held.
+range. The crossings of doc/crossings.rst were run on the first drawn core
+and not again on the redrawn one.
 
 5. Curves
 =========
@@ -505,8 +534,16 @@ S21 at 6 GHz at codes 0 and 15, .noise over the band, and a two-tone run
 at 4.0 and 4.1 GHz with -30 dBm in each tone, from which the cubic term
 takes the transistors' third-order intercept. It writes the card
 lna_model.inc into its run folder, runs the model's S21 at 6 GHz, its
-.noise and its two-tone at the same tones, and prints the rows
-``model_s21`` and ``iip3`` beside the transistors' figures. A bench run at
+.noise and its two-tone at the same tones, and prints ``iip3``. The row
+``model_s21`` compares the model with the transistors where the fit did
+not look: S21 at 6 GHz at codes 4 and 12, worst of the two (the fit uses
+the trimmed code and codes 0 and 15, and the bench stops if a held-out
+code is one of them). The bench also prints the fitted point's residual
+(``s21_fit_error_db``) and the model's own gain change at -18 dBm at
+6 GHz, measured as the compression bench measures the transistors
+(``model_gain_change_db``, 0.12 to 0.25 dB against the transistors' 0.007
+to 0.062 dB: the cubic term, taken from the 4 GHz two-tone, compresses the
+fundamental more than the transistors do). A bench run at
 one corner takes 47 to 61 s of CPU. To use the model in a deck:
 
 ::

@@ -47,42 +47,46 @@ ladder's two capacitors and the pad stay outside it as bench models.
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/pufstacklna.toml` with
-every bench at the four CI corners on 2026-12-24, on the extracted core
-(capacitance only, from build/gds/lna_core.gds); the CI run of section 4
-judged the same rows on the same netlists. Each RF bench runs at the code
-that the trim procedure picks for the corner (code 8 at tt, 7 at
-fast_cold); power is taken at the nominal code 8. The worst column is the
-worst of tt, slow_cold, slow_hot and fast_cold; rows marked 1.89 V run at
-that supply at every corner.
+The figures below come from the CI run of `signoff run` on each
+configuration in signoff/, in a fresh clone with an empty HOME
+(2026-12-24), on the redrawn core: the capacitance-only extraction for
+every bench of signoff/pufstacklna.toml, with each RF strap's inductance
+from models/straps.sp, and the extraction with wire resistance (`rc`) for
+the core's own row. Each RF bench runs at the code that the trim procedure
+picks for the corner (code 8, and 7 at fast_cold); power is taken at the
+nominal code 8. The worst column is the worst of tt, slow_cold, slow_hot
+and fast_cold; rows marked 1.89 V run at that supply at every corner.
 
 | Figure | Bench | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | sparam | 8 dB or more | 11.69 dB | 9.48 dB, slow_hot |
-| S21 at 3.1, 6 and 10.6 GHz | sparam | | 11.69, 12.50, 12.14 dB | |
-| S11, greatest over the band | sparam | -7 dB or less | -9.77 dB | -8.69 dB, fast_cold |
-| S22, greatest over the band (printed) | sparam | | -0.74 dB | -0.72 dB, fast_cold |
-| Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 2.98 dB | 4.14 dB, slow_hot (stretch missed) |
-| Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 4.06 | 3.40, fast_cold |
+| S21, least from 3.1 to 10.6 GHz | sparam | 8 dB or more | 11.55 dB | 9.31 dB, slow_hot |
+| S21 at 6 GHz | sparam | | 12.64 dB | 11.08 dB, slow_hot |
+| S11, greatest over the band | sparam | -7 dB or less | -9.20 dB | -8.34 dB, fast_cold |
+| S22, greatest over the band (printed) | sparam | | -0.61 dB | -0.61 dB |
+| Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 2.97 dB | 4.12 dB, slow_hot (stretch missed) |
+| Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 2.47 | 1.82, fast_cold |
 | \|delta\|, greatest, 0.1 to 20 GHz, 16 codes | stability | less than 1 | 0.968 | 0.969, fast_cold |
-| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.01 dB | 0.07 dB, slow_cold |
+| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.01 dB | 0.06 dB, slow_cold |
 | Largest npn13G2 VCE at 1.89 V: trimmed code, codes 0 and 15 with -18 dBm, IREF absent | vce | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
 | Largest npn13G2 VCE over power-up at 1.89 V (project row) | function | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
-| Largest forward VBC, -18 dBm (project row) | vce | 0.3 V or less | 0.05 V | 0.24 V, slow_cold |
-| 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 12.22 dB | 10.61 dB, slow_hot |
-| Supply power at code 8, IREF included | function | 22 mW or less | 20.11 mW | (tt only) |
-| Core current error after trim, 10 mismatch samples | trim | 5% or less | | 1.84%, slow_cold |
-| Largest DAC step, 10 mismatch samples | trim | 7% or less | | 4.46%, tt |
+| Largest forward VBC, -18 dBm (project row) | vce | 0.3 V or less | 0.05 V | 0.25 V, slow_cold |
+| 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 12.37 dB | 10.78 dB, slow_hot |
+| Core current after power-up against the code sweep's (project row) | function | within 1% | -0.01% | -0.06%, slow_cold |
+| Supply power at code 8, IREF included | function | 22 mW or less | 20.13 mW | (tt only) |
+| Core current error after trim, 10 mismatch samples | trim | 5% or less | 1.92% | 2.06%, slow_cold |
+| Largest DAC step, 10 mismatch samples | trim | 7% or less | 4.60% | 4.60%, tt |
 | Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | | 0.94 to 1.16 |
-| Model S21 at 6 GHz against the transistors | model | 1 dB or less | 0.008 dB | 0.013 dB, slow_hot |
-| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | -2.41 dBm | -5.09 dBm, slow_hot (stretch missed) |
+| Model S21 at 6 GHz against the transistors, codes 4 and 12 (not fitted) | model | 1 dB or less | 0.106 dB | 0.246 dB, fast_cold |
+| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | -4.14 dBm | -5.83 dBm, slow_hot (stretch missed) |
+| Core gain at 6 GHz, code 8, `rc` extraction (lna_core) | core | 8 dB or more | 11.92 dB | 10.36 dB, slow_hot |
 
-The same benches at five crossings of the specification's ranges, outside
-CI, are in doc/crossings.rst; every row held there. The datasheet,
-doc/datasheet.rst, gives every figure with its limit and its run, the
-curves at each corner, the trim procedure, the layout and the model. The
+The datasheet, doc/datasheet.rst, gives every figure with its limit and
+its run, the curves at each corner, the trim procedure, the layout and the
+model. The same benches on both extractions are compared in
+doc/extraction.rst (`make rc-record`). The crossings of doc/crossings.rst
+were run on the first drawn core and not again on the redrawn one. The
 curves below come from `make plots` (sparam and noise benches at the four
-corners, extracted core, trimmed code).
+corners, redrawn core, capacitance only, trimmed code).
 
 ![S21, S11, S22 and noise figure at the corners](doc/curves_corners.png)
 
@@ -137,13 +141,10 @@ Netgen, signoff and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` checks
 those tools, installs make from Debian where it is missing and calls
 `make test`.
 
-One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-24) took
-1096 s of wall time for `make test` on 8 cores and 125 minutes of CPU, of
-which `signoff run signoff/pufstacklna.toml` took 939 s for its rows and
-74 s for its two planted faults, and `signoff run signoff/lna_core.toml`
-about 60 s.
-Its verdicts were `SIGNOFF PASS` for lna_core and for pufstacklna. `make`
-in a fresh clone with an empty HOME took 5.5 minutes, 25 minutes of CPU.
+One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-24)
+took 1382 s for `make test` on 8 cores, while another job shared the
+machine; its verdicts were `SIGNOFF PASS` for lna_core and for
+pufstacklna, with 467 pytest tests passed.
 
 ## 5. Sign-off
 
@@ -155,7 +156,7 @@ its own configuration, signoff/lna_core.toml. Every row or part that is not
 met or not built yet stands in signoff/pending, which CI prints; while it
 holds a row, the verdict of signoff/pufstacklna.toml is `SIGNOFF OPEN` at
 best. The list is empty now. The stretch rows for the noise figure (4 dB)
-and IIP3 (-5 dBm) miss at slow_hot, by 0.14 dB and 0.09 dB, and gate
+and IIP3 (-5 dBm) miss at slow_hot, by 0.12 dB and 0.83 dB, and gate
 nothing.
 
 Three planted faults, each a patch in tests/faults/ that signoff applies to
