@@ -107,13 +107,13 @@ class Strap:
 # ==============================================================================
 # Drawn core of layout/lna_core.py: lengths from the port label to the far
 # end (core coordinates in um). Pieces of one port are in series, from the
-# coil towards the devices. Capacitor tabs (TopMetal1, 4 um) and via risers
+# coil towards the devices. Capacitor tabs (TopMetal1, 5 um) and via risers
 # add under 3 pH each and are left out.
 STRAPS = [
     # ---- VB1: L2 lands on a pad over xcap1b, joined to xcap1a and xcap1c -------
-    Strap("vb1_plates", "VB1", ("l2",), "TopMetal1", 158.0, 45.0, taps=3, feed="centre",
-          note="the three 25 pF plates joined by 45 um TopMetal1 bridges"),
-    # ---- Q1: ports at the row's centre, x 74 to 100 ------------------------------
+    Strap("vb1_plates", "VB1", ("l2",), "TopMetal2", 158.0, 8.0, taps=3, feed="centre",
+          note="the three 25 pF plates joined on 8 um TopMetal2 over TopVia2 arrays"),
+    # ---- Q1: ports at the row's centre, x 74 to 104 ------------------------------
     Strap("b1_tab", "B1", ("lg",), "TopMetal1", 6.3, 5.0,
           note="pad on xcbe's tab up to the base band"),
     Strap("b1_band", "B1", ("lg",), "Metal3", 146.3, 1.6, taps=6, feed=59.5,
