@@ -1,12 +1,14 @@
 # ==============================================================================
-# extraction.py  rows on the c and rc extractions compared
+# extraction.py  rows on the c and rc extractions side by side
 # ==============================================================================
-# Reads the spec/values.csv of two `signoff sim` runs of the same benches,
-# one on the capacitance-only extraction and one with wire resistance, and
-# writes a datasheet-style record of every row on both. `make rc-record`
-# runs it. Rows that hold mismatch samples are left out of values.csv by
-# `--samples 0`; their nominal figure is the one the bench prints in its log.
-# A figure missing on either side is reported and makes the exit status 1.
+# Reads two `signoff sim` runs of the same benches, one on the
+# capacitance-only extraction and one with wire resistance, and writes a
+# record of every row's figures on both with their change. Each row's status
+# is signoff's own, copied from each run's spec/table.md; this record gives
+# none of its own. `make rc-record` runs it. Rows that hold mismatch samples
+# are not run by `--samples 0`, so signoff gives them no status there; their
+# nominal figure is the one the bench prints in its log. A figure or status
+# missing on either side is reported and makes the exit status 1.
 
 import argparse
 import csv
@@ -22,16 +24,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# moves from c to rc that the design aims for, by figure
-AIMS = {
-    "sparam.s21_min_db":      (0.3, " dB", "S21 least over the band"),
-    "noise.nf_max_db":        (0.3, " dB",
-                               "noise figure greatest over the band"),
-    "trim.current_error_pct": (1.0, "% of target", "trimmed core current"),
-}
-
 VALUE_COLUMNS = ("row", "where", "value")
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Status")
 LOGS          = ("command.log", "run.log")
+NO_STATUS     = "no status (mismatch row, run without samples)"
 
 
 class ExtractionError(ValueError):
@@ -42,13 +38,9 @@ class ExtractionError(ValueError):
 class Row:
     name: str
     figure: str
-    low: float | None
-    high: float | None
-    unit: str
-    corners: tuple | None
+    about: str
     at: dict
     samples: int | None
-    stretch: bool
 
     @property
     def bench(self):
@@ -57,6 +49,16 @@ class Row:
     @property
     def printed_name(self):
         return self.figure.split(".", 1)[1]
+
+
+@dataclass(frozen=True)
+class Status:
+    """One line of signoff's spec/table.md."""
+    limit: str
+    worst: str
+    unit: str
+    where: str
+    status: str
 
 
 # ------------------------------------------------------------------------------
@@ -96,24 +98,14 @@ def _collect(path, root, rows, seen):
 
 def _row(entry, path):
     try:
-        name, figure = entry["name"], entry["figure"]
+        name, figure, about = entry["name"], entry["figure"], entry["about"]
     except KeyError as key:
         raise ExtractionError(f"{path}: a [[spec]] lacks {key}") from None
     if figure.count(".") != 1:
         raise ExtractionError(f"{path}: row {name}: figure {figure!r} is "
                               f"not BENCH.NAME")
-    low, high = entry.get("min"), entry.get("max")
-    if low is None and high is None:
-        raise ExtractionError(f"{path}: row {name} has no limit")
-    corners = entry.get("corners")
-    return Row(name=name, figure=figure,
-               low=None if low is None else float(low),
-               high=None if high is None else float(high),
-               unit=entry.get("unit", ""),
-               corners=None if corners is None else tuple(corners),
-               at=dict(entry.get("at", {})),
-               samples=entry.get("samples"),
-               stretch=bool(entry.get("stretch", False)))
+    return Row(name=name, figure=figure, about=about,
+               at=dict(entry.get("at", {})), samples=entry.get("samples"))
 
 
 def places(row, corners):
@@ -178,6 +170,52 @@ def read_values(path):
     return values
 
 
+def _cells(line):
+    """The cells of a Markdown table line, `\\|` kept as a bar."""
+    inner = line.strip()
+    if not (inner.startswith("|") and inner.endswith("|")):
+        return None
+    cells = re.split(r"(?<!\\)\|", inner[1:-1])
+    return [cell.strip().replace("\\|", "|") for cell in cells]
+
+
+def read_table(path):
+    """spec/table.md of `signoff sim` as {row text: Status}."""
+    try:
+        lines = Path(path).read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractionError(f"{path}: cannot read ({error})") from None
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 2:
+        raise ExtractionError(f"{path}: no table")
+    header = _cells(lines[0])
+    if header is None:
+        raise ExtractionError(f"{path}: line 1 is not a table header")
+    for name in TABLE_COLUMNS:
+        if name not in header:
+            raise ExtractionError(f"{path}: no column {name!r} (columns: "
+                                  + ", ".join(header) + ")")
+    if not re.fullmatch(r"\|(\s*-+\s*\|)+", lines[1].strip()):
+        raise ExtractionError(f"{path}: line 2 is not the header's rule")
+    index = {name: header.index(name) for name in TABLE_COLUMNS}
+    table = {}
+    for number, line in enumerate(lines[2:], start=3):
+        cells = _cells(line)
+        if cells is None or len(cells) != len(header):
+            raise ExtractionError(f"{path}: line {number} is not a row of "
+                                  f"{len(header)} cells")
+        text = cells[index["Row"]]
+        if text in table:
+            raise ExtractionError(f"{path}: line {number}: row {text!r} "
+                                  f"given twice")
+        if not cells[index["Status"]]:
+            raise ExtractionError(f"{path}: line {number}: row {text!r} "
+                                  f"has no status")
+        table[text] = Status(*(cells[index[name]]
+                               for name in TABLE_COLUMNS[1:]))
+    return table
+
+
 def printed_figure(run, row, corner):
     """A bench's nominal figure from the log of its run at one corner."""
     folder = run / "spec" / row.bench / corner
@@ -222,14 +260,13 @@ def run_folder(values_path):
 
 
 # ------------------------------------------------------------------------------
-# Comparison
+# Side by side
 # ------------------------------------------------------------------------------
 
 @dataclass
 class Entry:
     row: Row
     where: str
-    corner: str
     c: float | None
     rc: float | None
 
@@ -238,32 +275,6 @@ class Entry:
         if self.c is None or self.rc is None:
             return None
         return self.rc - self.c
-
-    @property
-    def judged(self):
-        return self.row.corners is None or self.corner in self.row.corners
-
-    @property
-    def verdict(self):
-        if self.rc is None:
-            return "missing"
-        if not self.judged:
-            return "not judged"
-        if self.row.low is not None and self.rc < self.row.low:
-            return "misses"
-        if self.row.high is not None and self.rc > self.row.high:
-            return "misses"
-        return "meets"
-
-    @property
-    def aim(self):
-        return AIMS.get(self.row.figure)
-
-    @property
-    def beyond_aim(self):
-        if self.aim is None or self.change is None:
-            return False
-        return abs(self.change) > self.aim[0]
 
 
 def compare(rows, benches, corners, c_values, rc_values, c_run=None,
@@ -284,7 +295,7 @@ def compare(rows, benches, corners, c_values, rc_values, c_run=None,
                 else:
                     c = c_values.get((row.name, where))
                     rc = rc_values.get((row.name, where))
-                entries.append(Entry(row, where, corner, c, rc))
+                entries.append(Entry(row, where, c, rc))
     for side, values in (("c", c_values), ("rc", rc_values)):
         unknown = sorted(set(values) - expected)
         if unknown:
@@ -295,11 +306,36 @@ def compare(rows, benches, corners, c_values, rc_values, c_run=None,
     return entries
 
 
-def missing(entries):
-    """(row, where, side) for each figure that one side lacks."""
-    return [(entry.row.name, entry.where, side) for entry in entries
+def statuses(rows, benches, table, side):
+    """{row name: Status} of the rows run, from one run's table.
+
+    A row with samples has no line in a run without samples; any other row
+    of these benches must have one, and the table no line of another row.
+    """
+    run = [row for row in rows if row.bench in benches]
+    by_about = {row.about: row for row in run}
+    unknown = sorted(set(table) - set(by_about))
+    if unknown:
+        raise ExtractionError(f"{side}: table rows that no row of the run "
+                              f"names: " + ", ".join(unknown))
+    found = {}
+    for row in run:
+        if row.about in table:
+            found[row.name] = table[row.about]
+        elif not row.samples:
+            found[row.name] = None
+    return found
+
+
+def missing(entries, status_pairs):
+    """(row, where, side) for each figure or status that one side lacks."""
+    gaps = [(entry.row.name, entry.where, side) for entry in entries
             for side, value in (("c", entry.c), ("rc", entry.rc))
             if value is None]
+    gaps += [(name, "status", side) for name, pair in status_pairs.items()
+             for side, status in zip(("c", "rc"), pair)
+             if status is None]
+    return gaps
 
 
 # ------------------------------------------------------------------------------
@@ -314,21 +350,13 @@ def signed(value):
     return "missing" if value is None else f"{value:+.3g}"
 
 
-def limit_text(row, corners):
-    unit = f" {row.unit}" if row.unit else ""
-    if row.low is not None and row.high is not None:
-        text = f"{row.low:g} to {row.high:g}{unit}"
-    elif row.low is not None:
-        text = f"{row.low:g}{unit} or more"
-    else:
-        text = f"{row.high:g}{unit} or less"
-    if row.corners is not None and not set(corners) <= set(row.corners):
-        text += f", at {', '.join(row.corners)}"
-    if row.samples:
-        text += f", {row.samples} samples"
-    if row.stretch:
-        text += " (stretch)"
-    return text
+def status_text(status):
+    if status is None:
+        return "missing"
+    if status == NO_STATUS:
+        return status
+    worst = f"{status.worst} {status.unit}".strip()
+    return f"{status.status}: {worst} at {status.where}"
 
 
 def list_table(header, lines):
@@ -353,8 +381,8 @@ def paragraph(text):
     return textwrap.wrap(text, width=76, break_on_hyphens=False) + [""]
 
 
-def render(entries, context):
-    """doc/extraction.rst from the comparison and the run's context."""
+def render(entries, status_pairs, rows, context):
+    """doc/extraction.rst from both runs and their context."""
     benches = words(context["benches"], "bench", "benches")
     corners = words(context["corners"], "corner", "corners")
     heading = "pufstacklna rows on the core extracted with wire resistance"
@@ -371,56 +399,49 @@ def render(entries, context):
         f"{context['c_config']}, {context['c_run']}) and capacitance with "
         f"wire resistance (rc, {context['rc_config']}, {context['rc_run']}). "
         f"The extracted core holds {context['c_resistors']} resistors on c "
-        f"and {context['rc_resistors']} on rc. Rows that hold mismatch "
-        f"samples take the nominal figure that their bench prints.")
+        f"and {context['rc_resistors']} on rc.")
 
-    text += title("2. Rows", "=")
+    text += title("2. Status", "=")
     text += paragraph(
-        "The table below gives each row's figure on both extractions at "
-        "each corner, its change from c to rc, the row's limit and whether "
-        "the figure on rc meets it. A row held at fewer corners is not "
-        "judged at the others.")
-    text += list_table(
-        ["Row", "Corner", "c", "rc", "Change", "Limit", "rc"],
-        [[entry.row.name + (f", {entry.row.unit}" if entry.row.unit else ""),
-          entry.where, number(entry.c), number(entry.rc),
-          signed(entry.change), limit_text(entry.row, context["corners"]),
-          entry.verdict]
-         for entry in entries])
+        "The table below gives each row's status on both runs as "
+        "``signoff sim`` wrote it in the run's spec/table.md, with its "
+        "limit, its worst figure and the corner of that figure. Rows that "
+        "hold mismatch samples are not run without samples, so signoff "
+        "gives them no status here; section 3 gives their nominal figures.")
+    lines = []
+    for row in rows:
+        if row.name not in status_pairs:
+            continue
+        c_status, rc_status = status_pairs[row.name]
+        known = c_status if c_status not in (None, NO_STATUS) else rc_status
+        limit = known.limit if known not in (None, NO_STATUS) else ""
+        lines.append([row.name, limit, status_text(c_status),
+                      status_text(rc_status)])
+    text += list_table(["Row", "Limit", "c", "rc"], lines)
     text.append("")
 
-    text += title("3. Aimed moves", "=")
-    aimed = [entry for entry in entries if entry.aim is not None]
-    if aimed:
-        moves = [f"the {words} by {size:g}{unit}"
-                 for size, unit, words in AIMS.values()]
-        text += paragraph(
-            f"The core is drawn so that wire resistance moves "
-            f"{', '.join(moves[:-1])} and {moves[-1]} or less. The table "
-            f"below gives these moves from c to rc at each corner; a move "
-            f"larger than its aim is marked exceeded.")
-        text += list_table(
-            ["Row", "Corner", "Change", "Aim", "Move"],
-            [[entry.row.name, entry.where, signed(entry.change),
-              f"{entry.aim[0]:g}{entry.aim[1]}",
-              "missing" if entry.change is None else
-              "exceeded" if entry.beyond_aim else "within"]
-             for entry in aimed])
-        text.append("")
-    else:
-        text += paragraph("No row of these benches has an aimed move.")
+    text += title("3. Figures", "=")
+    text += paragraph(
+        "The table below gives each row's figure on both extractions at "
+        "each corner and its change from c to rc. A row with mismatch "
+        "samples shows the nominal figure that its bench prints.")
+    text += list_table(
+        ["Row", "Corner", "c", "rc", "Change"],
+        [[entry.row.name, entry.where, number(entry.c), number(entry.rc),
+          signed(entry.change)] for entry in entries])
+    text.append("")
 
     text += title("4. Missing figures", "=")
-    gaps = missing(entries)
+    gaps = missing(entries, status_pairs)
     if gaps:
-        text += paragraph("The table below lists the figures that were not "
-                          "measured; each is a run that gave no value.")
+        text += paragraph("The table below lists each figure or status "
+                          "that a run did not give.")
         text += list_table(["Row", "Corner", "Extraction"],
                            [list(gap) for gap in gaps])
         text.append("")
     else:
-        text += paragraph("Every row has a figure at every corner on both "
-                          "extractions.")
+        text += paragraph("Every row has a figure at every corner and a "
+                          "status on both extractions.")
     return "\n".join(text)
 
 
@@ -453,8 +474,7 @@ def main(argv=None):
 
     try:
         rows = read_config(arguments.rc_config)
-        c_names = {row.name: row for row in read_config(arguments.c_config)}
-        if c_names != {row.name: row for row in rows}:
+        if read_config(arguments.c_config) != rows:
             raise ExtractionError(f"{arguments.c_config} and "
                                   f"{arguments.rc_config} differ in rows")
         benches, corners = split(arguments.benches), split(arguments.corners)
@@ -471,19 +491,25 @@ def main(argv=None):
         entries = compare(rows, benches, corners,
                           read_values(arguments.c_values),
                           read_values(arguments.rc_values), c_run, rc_run)
+        sides = [statuses(rows, benches,
+                          read_table(run / "spec" / "table.md"), side)
+                 for side, run in (("c", c_run), ("rc", rc_run))]
+        status_pairs = {row.name: tuple(side.get(row.name, NO_STATUS)
+                                        for side in sides)
+                        for row in rows if row.bench in benches}
         context = {"target": arguments.target, "date": arguments.date,
                    "benches": benches, "corners": corners,
                    "c_config": arguments.c_config, "c_run": str(c_run),
                    "rc_config": arguments.rc_config, "rc_run": str(rc_run),
                    "c_resistors": c_resistors, "rc_resistors": rc_resistors}
-        Path(arguments.out).write_text(render(entries, context),
-                                       encoding="utf-8")
+        Path(arguments.out).write_text(
+            render(entries, status_pairs, rows, context), encoding="utf-8")
     except (ExtractionError, OSError) as failure:
         print(f"extraction: {failure}", file=sys.stderr)
         return 2
 
     print(f"extraction: wrote {arguments.out}", file=sys.stderr)
-    gaps = missing(entries)
+    gaps = missing(entries, status_pairs)
     for row, where, side in gaps:
         print(f"extraction: {row} at {where} missing on {side}",
               file=sys.stderr)

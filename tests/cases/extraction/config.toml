@@ -10,6 +10,7 @@ figure = "function.startup_error_pct"
 min    = -1
 max    = 1
 unit   = "%"
+about  = "Core current after power-up against the code sweep's"
 
 [[spec]]
 name    = "trim_error"
@@ -18,3 +19,4 @@ max     = 5
 unit    = "%"
 samples = 10
 corners = ["tt", "slow_hot"]
+about   = "Core current error after trim"
