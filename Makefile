@@ -117,24 +117,26 @@ crossings: venv layout
 # ------------------------------------------------------------------------------
 # Rows on the rc extraction, outside CI
 # ------------------------------------------------------------------------------
-# Every bench once, nominal, at the four CI corners on the core extracted
-# with wire resistance (extraction/rc.toml) and with capacitance only, then
-# doc/extraction.rst from both. On rc a transient bench takes ten times as
-# long, the function bench more than 16 minutes a corner. Missed rows do not
-# stop the record; the script fails on any figure that was not measured.
+# Every bench at the four CI corners on the core extracted with wire
+# resistance (extraction/rc.toml) and with capacitance only, then
+# doc/extraction.rst from both. Rows with mismatch samples run them, the
+# rest once, nominal. On rc a transient bench takes ten times as long, the
+# function bench more than 16 minutes a corner; start it in the background.
+# Missed rows do not stop the record; the script fails on any figure or
+# status that a run did not give, and copies each status from signoff.
 # A part of it: RECORD_BENCHES=sparam RECORD_CORNERS=tt
 # RECORD_DOC=build/extraction/extraction.rst.
 .PHONY: rc-record
 RECORD_BENCHES := $(BENCHES)
 RECORD_CORNERS := $(SWEEP_CORNERS)
 RECORD_DOC     := doc/extraction.rst
-RECORD_JOBS    := 3
+RECORD_JOBS    := 8
 
 rc-record: venv layout model
 	-signoff sim extraction/rc.toml $(RECORD_BENCHES) --corner $(RECORD_CORNERS) \
-	  --samples 0 -j $(RECORD_JOBS) --out build/extraction/rc
+	  -j $(RECORD_JOBS) --out build/extraction/rc
 	-signoff sim $(CONFIG) $(RECORD_BENCHES) --corner $(RECORD_CORNERS) \
-	  --samples 0 -j $(RECORD_JOBS) --out build/extraction/c
+	  -j $(RECORD_JOBS) --out build/extraction/c
 	$(PYTHON) -m pufstacklna.extraction build/extraction/c/spec/values.csv \
 	  build/extraction/rc/spec/values.csv --benches "$(RECORD_BENCHES)" \
 	  --corners $(RECORD_CORNERS) --out $(RECORD_DOC)

@@ -5,10 +5,9 @@
 # capacitance-only extraction and one with wire resistance, and writes a
 # record of every row's figures on both with their change. Each row's status
 # is signoff's own, copied from each run's spec/table.md; this record gives
-# none of its own. `make rc-record` runs it. Rows that hold mismatch samples
-# are not run by `--samples 0`, so signoff gives them no status there; their
-# nominal figure is the one the bench prints in its log. A figure or status
-# missing on either side is reported and makes the exit status 1.
+# none of its own. `make rc-record` runs it. A row with mismatch samples has
+# a figure for each sample, and both runs draw the same samples. A figure or
+# status missing on either side is reported and makes the exit status 1.
 
 import argparse
 import csv
@@ -26,8 +25,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 VALUE_COLUMNS = ("row", "where", "value")
 TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Status")
-LOGS          = ("command.log", "run.log")
-NO_STATUS     = "no status (mismatch row, run without samples)"
 
 
 class ExtractionError(ValueError):
@@ -110,11 +107,14 @@ def _row(entry, path):
 
 def places(row, corners):
     """The `where` entries of values.csv that a row has at these corners."""
-    if not row.at:
-        return list(corners)
-    if row.samples:
+    if row.samples and row.at:
         raise ExtractionError(f"row {row.name}: `at` with samples is not "
                               f"read by this record")
+    if row.samples:
+        return [f"{corner} sample {sample}" for corner in corners
+                for sample in range(1, row.samples + 1)]
+    if not row.at:
+        return list(corners)
     settings = [[(key, value) for value in
                  (values if isinstance(values, list) else [values])]
                 for key, values in row.at.items()]
@@ -216,31 +216,6 @@ def read_table(path):
     return table
 
 
-def printed_figure(run, row, corner):
-    """A bench's nominal figure from the log of its run at one corner."""
-    folder = run / "spec" / row.bench / corner
-    logs = [folder / name for name in LOGS if (folder / name).is_file()]
-    if not logs:
-        return None
-    pattern = re.compile(rf"^\s*{re.escape(row.printed_name)}\s*=\s*(\S+)\s*$")
-    found = [match.group(1) for line in
-             logs[0].read_text(encoding="utf-8", errors="replace").splitlines()
-             if (match := pattern.match(line))]
-    if not found:
-        return None
-    if len(found) > 1:
-        raise ExtractionError(f"{logs[0]}: {row.printed_name} printed "
-                              f"{len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ExtractionError(f"{logs[0]}: {row.printed_name} = "
-                              f"{found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ExtractionError(f"{logs[0]}: {row.printed_name} is {found[0]}")
-    return value
-
-
 def resistor_count(run):
     """Resistor lines in the extracted netlists of a run folder."""
     netlists = sorted((run / "netlists").glob("*.spice"))
@@ -277,25 +252,16 @@ class Entry:
         return self.rc - self.c
 
 
-def compare(rows, benches, corners, c_values, rc_values, c_run=None,
-            rc_run=None):
+def compare(rows, benches, corners, c_values, rc_values):
     """Every expected figure on both sides; unknown figures raise."""
     entries, expected = [], set()
     for row in rows:
         if row.bench not in benches:
             continue
-        for corner in corners:
-            for where in places(row, [corner]):
-                expected.add((row.name, where))
-                if row.samples:
-                    c = None if c_run is None else \
-                        printed_figure(c_run, row, corner)
-                    rc = None if rc_run is None else \
-                        printed_figure(rc_run, row, corner)
-                else:
-                    c = c_values.get((row.name, where))
-                    rc = rc_values.get((row.name, where))
-                entries.append(Entry(row, where, c, rc))
+        for where in places(row, corners):
+            expected.add((row.name, where))
+            entries.append(Entry(row, where, c_values.get((row.name, where)),
+                                 rc_values.get((row.name, where))))
     for side, values in (("c", c_values), ("rc", rc_values)):
         unknown = sorted(set(values) - expected)
         if unknown:
@@ -307,10 +273,9 @@ def compare(rows, benches, corners, c_values, rc_values, c_run=None,
 
 
 def statuses(rows, benches, table, side):
-    """{row name: Status} of the rows run, from one run's table.
+    """{row name: Status or None} of the rows run, from one run's table.
 
-    A row with samples has no line in a run without samples; any other row
-    of these benches must have one, and the table no line of another row.
+    The table must have no line of a row outside these benches.
     """
     run = [row for row in rows if row.bench in benches]
     by_about = {row.about: row for row in run}
@@ -318,13 +283,7 @@ def statuses(rows, benches, table, side):
     if unknown:
         raise ExtractionError(f"{side}: table rows that no row of the run "
                               f"names: " + ", ".join(unknown))
-    found = {}
-    for row in run:
-        if row.about in table:
-            found[row.name] = table[row.about]
-        elif not row.samples:
-            found[row.name] = None
-    return found
+    return {row.name: table.get(row.about) for row in run}
 
 
 def missing(entries, status_pairs):
@@ -353,8 +312,6 @@ def signed(value):
 def status_text(status):
     if status is None:
         return "missing"
-    if status == NO_STATUS:
-        return status
     worst = f"{status.worst} {status.unit}".strip()
     return f"{status.status}: {worst} at {status.where}"
 
@@ -405,16 +362,14 @@ def render(entries, status_pairs, rows, context):
     text += paragraph(
         "The table below gives each row's status on both runs as "
         "``signoff sim`` wrote it in the run's spec/table.md, with its "
-        "limit, its worst figure and the corner of that figure. Rows that "
-        "hold mismatch samples are not run without samples, so signoff "
-        "gives them no status here; section 3 gives their nominal figures.")
+        "limit, its worst figure and where that figure was found.")
     lines = []
     for row in rows:
         if row.name not in status_pairs:
             continue
         c_status, rc_status = status_pairs[row.name]
-        known = c_status if c_status not in (None, NO_STATUS) else rc_status
-        limit = known.limit if known not in (None, NO_STATUS) else ""
+        known = c_status or rc_status
+        limit = known.limit if known else ""
         lines.append([row.name, limit, status_text(c_status),
                       status_text(rc_status)])
     text += list_table(["Row", "Limit", "c", "rc"], lines)
@@ -423,8 +378,8 @@ def render(entries, status_pairs, rows, context):
     text += title("3. Figures", "=")
     text += paragraph(
         "The table below gives each row's figure on both extractions at "
-        "each corner and its change from c to rc. A row with mismatch "
-        "samples shows the nominal figure that its bench prints.")
+        "each corner and its change from c to rc; a row with mismatch "
+        "samples has a line for each sample, drawn alike on both.")
     text += list_table(
         ["Row", "Corner", "c", "rc", "Change"],
         [[entry.row.name, entry.where, number(entry.c), number(entry.rc),
@@ -490,13 +445,12 @@ def main(argv=None):
                                   f"has no wire resistance")
         entries = compare(rows, benches, corners,
                           read_values(arguments.c_values),
-                          read_values(arguments.rc_values), c_run, rc_run)
+                          read_values(arguments.rc_values))
         sides = [statuses(rows, benches,
                           read_table(run / "spec" / "table.md"), side)
                  for side, run in (("c", c_run), ("rc", rc_run))]
-        status_pairs = {row.name: tuple(side.get(row.name, NO_STATUS)
-                                        for side in sides)
-                        for row in rows if row.bench in benches}
+        status_pairs = {name: (sides[0][name], sides[1][name])
+                        for name in sides[0]}
         context = {"target": arguments.target, "date": arguments.date,
                    "benches": benches, "corners": corners,
                    "c_config": arguments.c_config, "c_run": str(c_run),

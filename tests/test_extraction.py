@@ -6,10 +6,9 @@ import shutil
 
 import pytest
 
-from pufstacklna.extraction import (NO_STATUS, ExtractionError, compare,
-                                    main, missing, places, printed_figure,
-                                    read_config, read_table, read_values,
-                                    resistor_count, statuses)
+from pufstacklna.extraction import (ExtractionError, compare, main, missing,
+                                    places, read_config, read_table,
+                                    read_values, resistor_count, statuses)
 
 CONFIG  = "tests/cases/extraction/config.toml"
 CORNERS = ["tt", "slow_hot"]
@@ -25,8 +24,7 @@ def entries_of(runs, benches=BENCHES, corners=CORNERS):
     c_run, rc_run = runs
     return compare(read_config(CONFIG), benches, corners,
                    read_values(c_run / "spec" / "values.csv"),
-                   read_values(rc_run / "spec" / "values.csv"),
-                   c_run, rc_run)
+                   read_values(rc_run / "spec" / "values.csv"))
 
 
 def by_place(entries):
@@ -54,7 +52,7 @@ def test_rows_from_config_and_include():
     assert list(rows) == ["s21_min", "nf_max", "nf_max_stretch", "power",
                           "vce_max", "startup", "trim_error"]
     assert rows["vce_max"].about == "Largest |VCE| of any npn13G2 at 1.89 V"
-    assert rows["trim_error"].samples == 10
+    assert rows["trim_error"].samples == 2
 
 
 def test_places_with_supply():
@@ -62,6 +60,9 @@ def test_places_with_supply():
     assert places(rows["vce_max"], CORNERS) == ["tt vdd=1.89",
                                                 "slow_hot vdd=1.89"]
     assert places(rows["s21_min"], CORNERS) == CORNERS
+    assert places(rows["trim_error"], CORNERS) == [
+        "tt sample 1", "tt sample 2", "slow_hot sample 1",
+        "slow_hot sample 2"]
 
 
 def test_changes(runs):
@@ -92,16 +93,17 @@ def test_status_is_signoff_s_on_each_side(runs):
     assert c["s21_min"].status == "met" and rc["s21_min"].status == "missed"
     assert c["vce_max"].status == "met" and rc["vce_max"].status == "missed"
     assert rc["startup"].status == "not measured"
-    # a mismatch row run without samples has no line
-    assert "trim_error" not in c and "trim_error" not in rc
+    assert rc["trim_error"].where == "tt sample 2"
 
 
-def test_sampled_row_from_bench_log(runs):
+def test_sampled_row_sample_by_sample(runs):
     table = by_place(entries_of(runs))
-    tt = table["trim_error", "tt"]
-    assert (tt.c, tt.rc) == (1.5732, -0.2156)
-    assert tt.change == pytest.approx(-1.7888)
-    assert table["trim_error", "slow_hot"].change == pytest.approx(0.49)
+    first = table["trim_error", "tt sample 1"]
+    assert (first.c, first.rc) == (1.5732, -0.2156)
+    assert first.change == pytest.approx(-1.7888)
+    assert table["trim_error", "tt sample 2"].change == pytest.approx(0.5)
+    assert table["trim_error", "slow_hot sample 2"].change == \
+        pytest.approx(-0.1)
 
 
 def test_resistors(runs):
@@ -123,8 +125,9 @@ def test_document(runs, tmp_path):
     assert ("   * - s21_min\n     - at least 8\n"
             "     - met: 9.48 dB at slow_hot\n"
             "     - missed: 7.90 dB at slow_hot\n") in text
-    assert ("   * - trim_error\n     - \n"
-            f"     - {NO_STATUS}\n     - {NO_STATUS}\n") in text
+    assert ("   * - trim_error\n     - at most 5\n"
+            "     - met: 2.10 % at tt sample 2\n"
+            "     - met: 2.60 % at tt sample 2\n") in text
     assert ("   * - s21_min\n     - slow_hot\n     - 9.48\n     - 7.9\n"
             "     - -1.58\n") in text
     # the record gives no verdict of its own
@@ -181,15 +184,18 @@ def test_row_without_status_is_missing(runs, tmp_path):
     assert "   * - power\n     - status\n     - rc\n" in out.read_text()
 
 
-def test_log_without_figure_is_missing(runs, tmp_path):
-    c_run, rc_run = runs
+def test_sample_missing_on_one_side(runs, tmp_path):
     copy = tmp_path / "rc"
-    shutil.copytree(rc_run, copy)
-    (copy / "spec" / "trim" / "tt" / "command.log").write_text(
-        "trim: ngspice failed\n")
-    entries = compare(read_config(CONFIG), ["trim"], CORNERS,
-                      {}, {}, c_run, copy)
-    assert missing(entries, {}) == [("trim_error", "tt", "rc")]
+    shutil.copytree(runs[1], copy)
+    values = copy / "spec" / "values.csv"
+    values.write_text("".join(line + "\n" for line in
+                              values.read_text().splitlines()
+                              if "tt sample 2" not in line))
+    entries = compare(read_config(CONFIG), BENCHES, CORNERS,
+                      read_values(runs[0] / "spec" / "values.csv"),
+                      read_values(values))
+    assert missing(entries, {}) == [("startup", "slow_hot", "rc"),
+                                    ("trim_error", "tt sample 2", "rc")]
 
 
 # ------------------------------------------------------------------------------
@@ -247,27 +253,7 @@ def test_unexpected_row_fails(runs):
     with pytest.raises(ExtractionError, match="no row of the run expects: "
                                               ".*, s21_min at tt,"):
         compare(read_config(CONFIG), ["noise"], ["tt"],
-                read_values(c_run / "spec" / "values.csv"), {}, None, None)
-
-
-def test_figure_printed_twice_fails(runs, tmp_path):
-    copy = tmp_path / "rc"
-    shutil.copytree(runs[1], copy)
-    log = copy / "spec" / "trim" / "tt" / "command.log"
-    log.write_text(log.read_text() + "current_error_pct = 0.5\n")
-    row = {row.name: row for row in read_config(CONFIG)}["trim_error"]
-    with pytest.raises(ExtractionError, match="printed 2 times"):
-        printed_figure(copy, row, "tt")
-
-
-def test_garbled_printed_figure_fails(runs, tmp_path):
-    copy = tmp_path / "rc"
-    shutil.copytree(runs[1], copy)
-    (copy / "spec" / "trim" / "tt" / "command.log").write_text(
-        "current_error_pct = 1.5x\n")
-    row = {row.name: row for row in read_config(CONFIG)}["trim_error"]
-    with pytest.raises(ExtractionError, match="'1.5x' is not a number"):
-        printed_figure(copy, row, "tt")
+                read_values(c_run / "spec" / "values.csv"), {})
 
 
 @pytest.mark.parametrize("damage, words", [

@@ -17,6 +17,6 @@ name    = "trim_error"
 figure  = "trim.current_error_pct"
 max     = 5
 unit    = "%"
-samples = 10
+samples = 2
 corners = ["tt", "slow_hot"]
 about   = "Core current error after trim"
