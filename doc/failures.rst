@@ -336,3 +336,39 @@ core current there reaches 10.79 mA at 300 ns and 10.86 mA at 350 ns, of
 pins take the trimmed code at 150 ns. The part was starting up, not stuck,
 so the bench now starts its tone at 350 ns and reads the start-up current
 from 340 to 350 ns (-0.06% at slow_cold); the row's limit is unchanged.
+
+5. Benches and records
+======================
+
+Each failure of a bench or record, found while judging the drawn core on
+both extractions, is kept here with its cause and its fix.
+
+5.1 Stability codes dropped without a word
+------------------------------------------
+
+The stability bench took the least k and the greatest abs(delta) over the
+16 codes by comparing each code's figure with a running worst that started
+at 1e9 and 0. A code whose operating point failed gave NaN, which fails
+every comparison, so it fell out of the worst case and the bench still
+printed a figure over 15 codes (finding 37). A code whose k was above 1e9
+never entered it either. A stand-in two-port whose k is about 2e16 at every
+code printed k_min = 1e9 at code -1. ngspice's fallback, a transient
+operating point, also left the core off without an error when forced
+(k 620 at every code against 2.47 at tt). Each code now runs its own
+operating point, and it is counted only when both analyses give a new plot,
+its figures are finite and its core current lies above the floor devices'
+4 mA and above the code below it. The first code counted sets the worst
+case, the bench prints codes_measured, and it stops with an error below 16
+(tests/test_stability_bench.py).
+
+5.2 A record that judged rows itself
+------------------------------------
+
+The first record of the two extractions read the limits from the
+configurations and gave each figure its own verdict (meets, misses) and
+each change from c to rc a mark against its aim (finding 36). It now
+copies each row's status, limit and worst figure from signoff's own
+spec/table.md of each run, and only sets the figures of both runs side by
+side with their change (pufstacklna/extraction.py, tests/test_extraction.py).
+The mismatch rows run their 10 samples on both extractions, so they have a
+status from signoff as well.

@@ -172,25 +172,26 @@ def test_complete_record(runs, tmp_path):
     assert "Every row has a figure" in out.read_text()
 
 
-def test_row_without_status_is_missing(runs, tmp_path):
+def rc_copy_without(runs, tmp_path, name, words):
+    """A copy of the rc run whose file spec/NAME lacks lines with WORDS."""
     copy = tmp_path / "rc"
     shutil.copytree(runs[1], copy)
-    table = copy / "spec" / "table.md"
-    table.write_text("".join(line + "\n" for line in
-                             table.read_text().splitlines()
-                             if "Supply power" not in line))
+    path = copy / "spec" / name
+    path.write_text("".join(line + "\n" for line in
+                            path.read_text().splitlines()
+                            if words not in line))
+    return copy, path
+
+
+def test_row_without_status_is_missing(runs, tmp_path):
+    copy, _ = rc_copy_without(runs, tmp_path, "table.md", "Supply power")
     status, out = record(runs, tmp_path, rc_run=copy)
     assert status == 1
     assert "   * - power\n     - status\n     - rc\n" in out.read_text()
 
 
 def test_sample_missing_on_one_side(runs, tmp_path):
-    copy = tmp_path / "rc"
-    shutil.copytree(runs[1], copy)
-    values = copy / "spec" / "values.csv"
-    values.write_text("".join(line + "\n" for line in
-                              values.read_text().splitlines()
-                              if "tt sample 2" not in line))
+    _, values = rc_copy_without(runs, tmp_path, "values.csv", "tt sample 2")
     entries = compare(read_config(CONFIG), BENCHES, CORNERS,
                       read_values(runs[0] / "spec" / "values.csv"),
                       read_values(values))
