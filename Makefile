@@ -120,26 +120,42 @@ crossings: venv layout
 # Every bench at the four CI corners on the core extracted with wire
 # resistance (extraction/rc.toml) and with capacitance only, then
 # doc/extraction.rst from both. Rows with mismatch samples run them, the
-# rest once, nominal. On rc a transient bench takes ten times as long, the
-# function bench more than 16 minutes a corner; start it in the background.
+# rest once, nominal. On rc the whole record takes four to five hours on
+# eight cores; start it in the background. Each bench on each extraction is
+# one run in build/extraction/SIDE/BENCH, kept once its spec/table.md is
+# written, so a record that stops resumes with the runs it lacks. Two runs
+# go at a time, each with RECORD_JOBS simulations.
 # Missed rows do not stop the record; the script fails on any figure or
 # status that a run did not give, and copies each status from signoff.
 # A part of it: RECORD_BENCHES=sparam RECORD_CORNERS=tt
 # RECORD_DOC=build/extraction/extraction.rst.
-.PHONY: rc-record
-RECORD_BENCHES := $(BENCHES)
+.PHONY: rc-record record-runs
+RECORD_BENCHES := function trim vce compression noise sparam model stability
 RECORD_CORNERS := $(SWEEP_CORNERS)
 RECORD_DOC     := doc/extraction.rst
-RECORD_JOBS    := 8
+RECORD_JOBS    := 4
+RECORD_INPUTS  := build/models/lna.osdi build/gds/lna_core.gds \
+                  $(wildcard benches/* circuit/*.sp models/*.sp) \
+                  $(filter-out pufstacklna/extraction.py,$(wildcard pufstacklna/*.py)) \
+                  signoff/pufstacklna.toml signoff/pufstacklna.limits.toml
+RECORD_RC      := $(RECORD_BENCHES:%=build/extraction/rc/%/spec/table.md)
+RECORD_C       := $(RECORD_BENCHES:%=build/extraction/c/%/spec/table.md)
 
 rc-record: venv layout model
-	-signoff sim extraction/rc.toml $(RECORD_BENCHES) --corner $(RECORD_CORNERS) \
-	  -j $(RECORD_JOBS) --out build/extraction/rc
-	-signoff sim $(CONFIG) $(RECORD_BENCHES) --corner $(RECORD_CORNERS) \
-	  -j $(RECORD_JOBS) --out build/extraction/c
-	$(PYTHON) -m pufstacklna.extraction build/extraction/c/spec/values.csv \
-	  build/extraction/rc/spec/values.csv --benches "$(RECORD_BENCHES)" \
-	  --corners $(RECORD_CORNERS) --out $(RECORD_DOC)
+	$(MAKE) -j 2 record-runs
+	$(PYTHON) -m pufstacklna.extraction \
+	  --c $(RECORD_C:table.md=values.csv) --rc $(RECORD_RC:table.md=values.csv) \
+	  --benches "$(RECORD_BENCHES)" --corners $(RECORD_CORNERS) --out $(RECORD_DOC)
+
+record-runs: $(RECORD_RC) $(RECORD_C)
+
+build/extraction/rc/%/spec/table.md: $(RECORD_INPUTS) extraction/rc.toml
+	-signoff sim extraction/rc.toml $* --corner $(RECORD_CORNERS) \
+	  -j $(RECORD_JOBS) --out build/extraction/rc/$*
+
+build/extraction/c/%/spec/table.md: $(RECORD_INPUTS)
+	-signoff sim $(CONFIG) $* --corner $(RECORD_CORNERS) \
+	  -j $(RECORD_JOBS) --out build/extraction/c/$*
 
 # ------------------------------------------------------------------------------
 # Drawn core

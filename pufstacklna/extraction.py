@@ -1,13 +1,14 @@
 # ==============================================================================
 # extraction.py  rows on the c and rc extractions side by side
 # ==============================================================================
-# Reads two `signoff sim` runs of the same benches, one on the
-# capacitance-only extraction and one with wire resistance, and writes a
-# record of every row's figures on both with their change. Each row's status
-# is signoff's own, copied from each run's spec/table.md; this record gives
-# none of its own. `make rc-record` runs it. A row with mismatch samples has
-# a figure for each sample, and both runs draw the same samples. A figure or
-# status missing on either side is reported and makes the exit status 1.
+# Reads `signoff sim` runs of the same benches, on the capacitance-only
+# extraction (c) and with wire resistance (rc), one or more runs a side, and
+# writes a record of every row's figures on both with their change. Each
+# row's status is signoff's own, copied from its run's spec/table.md; this
+# record gives none of its own. `make rc-record` runs it. A row with
+# mismatch samples has a figure for each sample, and both sides draw the
+# same samples. A figure or status missing on either side is reported and
+# makes the exit status 1.
 
 import argparse
 import csv
@@ -234,6 +235,48 @@ def run_folder(values_path):
     return values_path.parent.parent
 
 
+@dataclass
+class Side:
+    """The runs of one extraction, merged."""
+    runs: list
+    values: dict
+    table: dict
+    resistors: int
+
+
+def read_side(values_paths, side):
+    """Figures, statuses and resistor count of one side's runs.
+
+    Each row comes from one run only, and every run holds the same
+    extracted core.
+    """
+    if not values_paths:
+        raise ExtractionError(f"{side}: no run given")
+    runs, values, table, counts = [], {}, {}, {}
+    for values_path in values_paths:
+        run = run_folder(values_path)
+        if run in runs:
+            raise ExtractionError(f"{side}: run {run} given twice")
+        runs.append(run)
+        counts[run] = resistor_count(run)
+        for key, value in read_values(values_path).items():
+            if key in values:
+                raise ExtractionError(f"{side}: {key[0]} at {key[1]} given "
+                                      f"by two runs ({run})")
+            values[key] = value
+        for text, status in read_table(run / "spec" / "table.md").items():
+            if text in table:
+                raise ExtractionError(f"{side}: row {text!r} given by two "
+                                      f"runs ({run})")
+            table[text] = status
+    if len(set(counts.values())) != 1:
+        raise ExtractionError(f"{side}: runs on different extractions ("
+                              + ", ".join(f"{run}: {count} resistors"
+                                          for run, count in counts.items())
+                              + ")")
+    return Side(runs, values, table, counts[runs[0]])
+
+
 # ------------------------------------------------------------------------------
 # Side by side
 # ------------------------------------------------------------------------------
@@ -350,13 +393,19 @@ def render(entries, status_pairs, rows, context):
 
     text += title("1. Runs", "=")
     text += paragraph(
-        f"Outside CI, ``make {context['target']}`` ran {benches} once, "
-        f"without mismatch, at {corners}, on two "
-        f"extractions of the drawn core: capacitance only (c, "
-        f"{context['c_config']}, {context['c_run']}) and capacitance with "
-        f"wire resistance (rc, {context['rc_config']}, {context['rc_run']}). "
-        f"The extracted core holds {context['c_resistors']} resistors on c "
-        f"and {context['rc_resistors']} on rc.")
+        f"Outside CI, ``make {context['target']}`` ran {benches} at "
+        f"{corners}, rows with mismatch samples with their samples and the "
+        f"rest once, nominal, on two extractions of the drawn core: "
+        f"capacitance only (c, {context['c_config']}) and capacitance with "
+        f"wire resistance (rc, {context['rc_config']}). The extracted core "
+        f"holds {context['c_resistors']} resistors on c and "
+        f"{context['rc_resistors']} on rc.")
+    text += paragraph("The runs below made the figures, one "
+                      "``signoff sim`` each.")
+    text += list_table(["Extraction", "Run folder"],
+                       [[side, str(run)] for side in ("c", "rc")
+                        for run in context[f"{side}_runs"]])
+    text.append("")
 
     text += title("2. Status", "=")
     text += paragraph(
@@ -411,10 +460,12 @@ def split(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pufstacklna.extraction",
-        description="Rows on the c and rc extractions of the core, from two "
+        description="Rows on the c and rc extractions of the core, from "
                     "signoff sim runs, as an RST record.")
-    parser.add_argument("c_values", help="spec/values.csv of the c run")
-    parser.add_argument("rc_values", help="spec/values.csv of the rc run")
+    parser.add_argument("--c", nargs="+", required=True, metavar="VALUES",
+                        help="spec/values.csv of each run on c")
+    parser.add_argument("--rc", nargs="+", required=True, metavar="VALUES",
+                        help="spec/values.csv of each run on rc")
     parser.add_argument("--c-config", default="signoff/pufstacklna.toml")
     parser.add_argument("--rc-config", default="extraction/rc.toml")
     parser.add_argument("--benches", required=True,
@@ -435,27 +486,21 @@ def main(argv=None):
         benches, corners = split(arguments.benches), split(arguments.corners)
         if not benches or not corners:
             raise ExtractionError("no bench or no corner given")
-        c_run = run_folder(arguments.c_values)
-        rc_run = run_folder(arguments.rc_values)
-        c_resistors, rc_resistors = resistor_count(c_run), \
-            resistor_count(rc_run)
-        if rc_resistors <= c_resistors:
-            raise ExtractionError(f"{rc_run}: {rc_resistors} resistors "
-                                  f"against {c_resistors} on c; the rc run "
-                                  f"has no wire resistance")
-        entries = compare(rows, benches, corners,
-                          read_values(arguments.c_values),
-                          read_values(arguments.rc_values))
-        sides = [statuses(rows, benches,
-                          read_table(run / "spec" / "table.md"), side)
-                 for side, run in (("c", c_run), ("rc", rc_run))]
+        c, rc = read_side(arguments.c, "c"), read_side(arguments.rc, "rc")
+        if rc.resistors <= c.resistors:
+            raise ExtractionError(f"rc: {rc.resistors} resistors against "
+                                  f"{c.resistors} on c; the rc runs have no "
+                                  f"wire resistance")
+        entries = compare(rows, benches, corners, c.values, rc.values)
+        sides = [statuses(rows, benches, each.table, side)
+                 for side, each in (("c", c), ("rc", rc))]
         status_pairs = {name: (sides[0][name], sides[1][name])
                         for name in sides[0]}
         context = {"target": arguments.target, "date": arguments.date,
                    "benches": benches, "corners": corners,
-                   "c_config": arguments.c_config, "c_run": str(c_run),
-                   "rc_config": arguments.rc_config, "rc_run": str(rc_run),
-                   "c_resistors": c_resistors, "rc_resistors": rc_resistors}
+                   "c_config": arguments.c_config, "c_runs": c.runs,
+                   "rc_config": arguments.rc_config, "rc_runs": rc.runs,
+                   "c_resistors": c.resistors, "rc_resistors": rc.resistors}
         Path(arguments.out).write_text(
             render(entries, status_pairs, rows, context), encoding="utf-8")
     except (ExtractionError, OSError) as failure:

@@ -7,8 +7,9 @@ import shutil
 import pytest
 
 from pufstacklna.extraction import (ExtractionError, compare, main, missing,
-                                    places, read_config, read_table,
-                                    read_values, resistor_count, statuses)
+                                    places, read_config, read_side,
+                                    read_table, read_values, resistor_count,
+                                    statuses)
 
 CONFIG  = "tests/cases/extraction/config.toml"
 CORNERS = ["tt", "slow_hot"]
@@ -31,12 +32,14 @@ def by_place(entries):
     return {(entry.row.name, entry.where): entry for entry in entries}
 
 
-def record(runs, tmp_path, benches=BENCHES, corners=CORNERS, rc_run=None):
+def record(runs, tmp_path, benches=BENCHES, corners=CORNERS, rc_run=None,
+           rc_runs=None):
     c_run, default_rc = runs
+    rc_runs = rc_runs or [rc_run or default_rc]
     out = tmp_path / "extraction.rst"
-    status = main([str(c_run / "spec" / "values.csv"),
-                   str((rc_run or default_rc) / "spec" / "values.csv"),
-                   "--c-config", CONFIG, "--rc-config", CONFIG,
+    status = main(["--c", str(c_run / "spec" / "values.csv"), "--rc"]
+                  + [str(run / "spec" / "values.csv") for run in rc_runs]
+                  + ["--c-config", CONFIG, "--rc-config", CONFIG,
                    "--benches", ",".join(benches),
                    "--corners", ",".join(corners),
                    "--out", str(out), "--date", "2026-12-24"])
@@ -122,6 +125,7 @@ def test_document(runs, tmp_path):
     assert text.index("1. Runs") < text.index("2. Status") \
         < text.index("3. Figures") < text.index("4. Missing figures")
     assert "2 resistors on c and 5 on rc" in words
+    assert f"   * - rc\n     - {runs[1]}\n" in text
     assert ("   * - s21_min\n     - at least 8\n"
             "     - met: 9.48 dB at slow_hot\n"
             "     - missed: 7.90 dB at slow_hot\n") in text
@@ -133,6 +137,63 @@ def test_document(runs, tmp_path):
     # the record gives no verdict of its own
     for word in ("meets", "misses", "exceeded", "within"):
         assert word not in words
+
+
+# ------------------------------------------------------------------------------
+# One side in several runs
+# ------------------------------------------------------------------------------
+
+def split_run(run, tmp_path, name, keep):
+    """A copy of RUN that holds only the lines for which KEEP is true."""
+    copy = tmp_path / name
+    shutil.copytree(run, copy)
+    for part in ("values.csv", "table.md"):
+        path = copy / "spec" / part
+        lines = path.read_text().splitlines()
+        header = lines[:1] if part == "values.csv" else lines[:2]
+        body = lines[len(header):]
+        path.write_text("".join(line + "\n" for line in header
+                                + [line for line in body if keep(line)]))
+    return copy
+
+
+def is_trim(line):
+    return "trim_error" in line or "after trim" in line
+
+
+def test_side_split_over_runs(runs, tmp_path):
+    whole, _ = record(runs, tmp_path)
+    text = (tmp_path / "extraction.rst").read_text()
+    first = split_run(runs[1], tmp_path, "rc_trim", is_trim)
+    second = split_run(runs[1], tmp_path, "rc_rest",
+                       lambda line: not is_trim(line))
+    split, out = record(runs, tmp_path, rc_runs=[first, second])
+    split_text = out.read_text()
+    assert split == whole == 1
+    assert f"   * - rc\n     - {first}\n" in split_text
+    assert f"   * - rc\n     - {second}\n" in split_text
+    for part in ("2. Status", "3. Figures"):
+        start = text.index(part)
+        assert split_text[split_text.index(part):] == text[start:]
+
+
+def test_row_given_by_two_runs_fails(runs, tmp_path):
+    copy = split_run(runs[1], tmp_path, "rc_copy", lambda line: True)
+    with pytest.raises(ExtractionError, match="given by two runs"):
+        read_side([runs[1] / "spec" / "values.csv",
+                   copy / "spec" / "values.csv"], "rc")
+
+
+def test_runs_on_different_extractions_fail(runs, tmp_path, capsys):
+    first = split_run(runs[1], tmp_path, "rc_trim", is_trim)
+    second = split_run(runs[1], tmp_path, "rc_rest",
+                       lambda line: not is_trim(line))
+    shutil.copy(runs[0] / "netlists" / "lna_core.spice",
+                second / "netlists" / "lna_core.spice")
+    status, out = record(runs, tmp_path, rc_runs=[first, second])
+    assert status == 2
+    assert not out.exists()
+    assert "runs on different extractions" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
