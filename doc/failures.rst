@@ -361,7 +361,19 @@ its figures are finite and its core current lies above the floor devices'
 case, the bench prints codes_measured, and it stops with an error below 16
 (tests/test_stability_bench.py).
 
-5.2 A record that judged rows itself
+5.2 No operating point on rc at slow_hot
+----------------------------------------
+
+On the core extracted with resistance, the stability bench's first
+operating point at slow_hot failed dynamic and true gmin stepping and
+source stepping (a singular matrix at a node of an rppd chain), and the
+transient operating point after them ran for more than 14 minutes. The
+same deck had converged on an earlier extraction of the same layout: Magic
+numbers the split nets afresh on each run, which reorders the matrix. With
+1 Tohm from every node to ground (``.option rshunt=1e12``) the operating
+point converges at once, and k at tt on c moves by 1e-5.
+
+5.3 A record that judged rows itself
 ------------------------------------
 
 The first record of the two extractions read the limits from the
@@ -372,3 +384,16 @@ spec/table.md of each run, and only sets the figures of both runs side by
 side with their change (pufstacklna/extraction.py, tests/test_extraction.py).
 The mismatch rows run their 10 samples on both extractions, so they have a
 status from signoff as well.
+
+5.4 A record that kept nothing when stopped
+-------------------------------------------
+
+The record ran every bench on rc in one ``signoff sim``, which writes its
+spec/values.csv and spec/table.md only when its last run ends. Stopped
+after about four hours, with only the function bench at 1.89 V left, it
+kept no figure, and a second start would have run all of it again. Each
+bench on each extraction is now one run in build/extraction/SIDE/BENCH,
+which make keeps once its table is written and runs again only when a
+source of the benches changes; pufstacklna/extraction.py reads several
+runs a side, each row from one run only, and fails on runs of one side
+that hold different extractions.

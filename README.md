@@ -131,7 +131,7 @@ doc/extraction.rst. The picture, with the TopMetal2 grid, comes from
 | `make model-fit`, `make two-tone`, `make trim-sweep` | the model bench at the four corners, then the model alone: S-parameters against the transistors, the two-tone sweep and the trim-code sweep, with records in build/sweeps and the plots doc/model_fit.png, doc/two_tone.png and doc/trim_sweep.png, outside CI |
 | `make two-tone-transistors` | the transistors' own two-tone sweep at 4 GHz at tt and slow_cold (records/records.toml), outside CI |
 | `make crossings` | every bench once at the five crossings of crossings/crossings.toml, outside CI |
-| `make rc-record` | every bench once at the four CI corners on the `rc` extraction (extraction/rc.toml) and on the capacitance-only one, and doc/extraction.rst from both, outside CI |
+| `make rc-record` | every bench at the four CI corners, with the trim rows' mismatch samples, on the `rc` extraction (extraction/rc.toml) and on the capacitance-only one, and doc/extraction.rst from both, outside CI; four to five hours on eight cores, and a stopped record keeps each bench it finished |
 
 On a fresh machine `make` and `make test` set themselves up: the Makefile
 makes a Python environment under build/venv with numpy, scipy,
