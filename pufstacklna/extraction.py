@@ -367,6 +367,11 @@ def list_table(header, lines):
     return text
 
 
+def introduced_table(intro, header, lines):
+    """A table with the sentence that introduces it."""
+    return paragraph(intro) + list_table(header, lines) + [""]
+
+
 def title(text, mark):
     return [text, mark * len(text), ""]
 
@@ -400,18 +405,13 @@ def render(entries, status_pairs, rows, context):
         f"wire resistance (rc, {context['rc_config']}). The extracted core "
         f"holds {context['c_resistors']} resistors on c and "
         f"{context['rc_resistors']} on rc.")
-    text += paragraph("The runs below made the figures, one "
-                      "``signoff sim`` each.")
-    text += list_table(["Extraction", "Run folder"],
-                       [[side, str(run)] for side in ("c", "rc")
-                        for run in context[f"{side}_runs"]])
-    text.append("")
+    text += introduced_table(
+        "The runs below made the figures, one ``signoff sim`` each.",
+        ["Extraction", "Run folder"],
+        [[side, str(run)] for side in ("c", "rc")
+         for run in context[f"{side}_runs"]])
 
     text += title("2. Status", "=")
-    text += paragraph(
-        "The table below gives each row's status on both runs as "
-        "``signoff sim`` wrote it in the run's spec/table.md, with its "
-        "limit, its worst figure and where that figure was found.")
     lines = []
     for row in rows:
         if row.name not in status_pairs:
@@ -421,28 +421,28 @@ def render(entries, status_pairs, rows, context):
         limit = known.limit if known else ""
         lines.append([row.name, limit, status_text(c_status),
                       status_text(rc_status)])
-    text += list_table(["Row", "Limit", "c", "rc"], lines)
-    text.append("")
+    text += introduced_table(
+        "The table below gives each row's status on both runs as "
+        "``signoff sim`` wrote it in the run's spec/table.md, with its "
+        "limit, its worst figure and where that figure was found.",
+        ["Row", "Limit", "c", "rc"], lines)
 
     text += title("3. Figures", "=")
-    text += paragraph(
+    text += introduced_table(
         "The table below gives each row's figure on both extractions at "
         "each corner and its change from c to rc; a row with mismatch "
-        "samples has a line for each sample, drawn alike on both.")
-    text += list_table(
+        "samples has a line for each sample, drawn alike on both.",
         ["Row", "Corner", "c", "rc", "Change"],
         [[entry.row.name, entry.where, number(entry.c), number(entry.rc),
           signed(entry.change)] for entry in entries])
-    text.append("")
 
     text += title("4. Missing figures", "=")
     gaps = missing(entries, status_pairs)
     if gaps:
-        text += paragraph("The table below lists each figure or status "
-                          "that a run did not give.")
-        text += list_table(["Row", "Corner", "Extraction"],
-                           [list(gap) for gap in gaps])
-        text.append("")
+        text += introduced_table(
+            "The table below lists each figure or status that a run did "
+            "not give.", ["Row", "Corner", "Extraction"],
+            [list(gap) for gap in gaps])
     else:
         text += paragraph("Every row has a figure at every corner and a "
                           "status on both extractions.")
