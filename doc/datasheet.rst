@@ -109,7 +109,7 @@ The table below gives each figure at the four CI corners: tt (1.8 V,
 1.71 V, -20 and 85 C) and fast_cold (ff with best-case passives and
 bipolars, 1.89 V, -20 C). Every figure comes from the CI run of
 ``signoff run`` on each configuration in signoff/ in a fresh clone
-(2026-12-24), on the redrawn core with every RF strap's inductance in the
+(2026-12-25), on the redrawn core with every RF strap's inductance in the
 benches: the capacitance-only extraction for signoff/pufstacklna.toml and
 the extraction with wire resistance (``rc``) for the core's own row of
 signoff/lna_core.toml. Each RF figure is taken at the code that the trim
@@ -208,7 +208,7 @@ both extractions are in doc/extraction.rst.
      - -10 dBm min (stretch -5 dBm)
      - -4.14
      - -2.01
-     - -5.83
+     - -5.82
      - -1.27
      - model
      - model
@@ -304,7 +304,7 @@ both extractions are in doc/extraction.rst.
      - core
 
 Both stretch rows miss at slow_hot and gate nothing: the noise figure
-(4.12 dB against 4 dB) and IIP3 (-5.83 dBm against -5 dBm). The untrimmed
+(4.12 dB against 4 dB) and IIP3 (-5.82 dBm against -5 dBm). The untrimmed
 core current at code 8 lies between 0.94 and 1.16 of its 10.9 mA target
 over the 40 samples, so every part reaches the target within the DAC's
 range. The crossings of doc/crossings.rst were run on the first drawn core

@@ -49,7 +49,7 @@ ladder's two capacitors and the pad stay outside it as bench models.
 
 The figures below come from the CI run of `signoff run` on each
 configuration in signoff/, in a fresh clone with an empty HOME
-(2026-12-24), on the redrawn core: the capacitance-only extraction for
+(2026-12-25), on the redrawn core: the capacitance-only extraction for
 every bench of signoff/pufstacklna.toml, with each RF strap's inductance
 from models/straps.sp, and the extraction with wire resistance (`rc`) for
 the core's own row. Each RF bench runs at the code that the trim procedure
@@ -77,7 +77,7 @@ and fast_cold; rows marked 1.89 V run at that supply at every corner.
 | Largest DAC step, 10 mismatch samples | trim | 7% or less | 4.60% | 4.60%, tt |
 | Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | | 0.94 to 1.16 |
 | Model S21 at 6 GHz against the transistors, codes 4 and 12 (not fitted) | model | 1 dB or less | 0.106 dB | 0.246 dB, fast_cold |
-| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | -4.14 dBm | -5.83 dBm, slow_hot (stretch missed) |
+| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | -4.14 dBm | -5.82 dBm, slow_hot (stretch missed) |
 | Core gain at 6 GHz, code 8, `rc` extraction (lna_core) | core | 8 dB or more | 11.92 dB | 10.36 dB, slow_hot |
 
 The datasheet, doc/datasheet.rst, gives every figure with its limit and
@@ -141,10 +141,10 @@ Netgen, signoff and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` checks
 those tools, installs make from Debian where it is missing and calls
 `make test`.
 
-One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-24)
-took 1382 s for `make test` on 8 cores, while another job shared the
+One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-25)
+took 4477 s for `make test` on 8 cores, while the `rc` record shared the
 machine; its verdicts were `SIGNOFF PASS` for lna_core and for
-pufstacklna, with 467 pytest tests passed.
+pufstacklna, with 485 pytest tests passed.
 
 ## 5. Sign-off
 
@@ -156,7 +156,7 @@ its own configuration, signoff/lna_core.toml. Every row or part that is not
 met or not built yet stands in signoff/pending, which CI prints; while it
 holds a row, the verdict of signoff/pufstacklna.toml is `SIGNOFF OPEN` at
 best. The list is empty now. The stretch rows for the noise figure (4 dB)
-and IIP3 (-5 dBm) miss at slow_hot, by 0.12 dB and 0.83 dB, and gate
+and IIP3 (-5 dBm) miss at slow_hot, by 0.12 dB and 0.82 dB, and gate
 nothing.
 
 Three planted faults, each a patch in tests/faults/ that signoff applies to
