@@ -123,7 +123,8 @@ crossings: venv layout
 # rest once, nominal. On rc the whole record takes four to five hours on
 # eight cores; start it in the background. Each bench on each extraction is
 # one run in build/extraction/SIDE/BENCH, kept once its spec/table.md is
-# written, so a record that stops resumes with the runs it lacks. Two runs
+# written, so a record that stops resumes with the runs it lacks, and a
+# changed deck or script reruns only its own bench. Two runs
 # go at a time, each with RECORD_JOBS simulations.
 # Missed rows do not stop the record; the script fails on any figure or
 # status that a run did not give, and copies each status from signoff.
@@ -134,10 +135,13 @@ RECORD_BENCHES := function trim vce compression noise sparam model stability
 RECORD_CORNERS := $(SWEEP_CORNERS)
 RECORD_DOC     := doc/extraction.rst
 RECORD_JOBS    := 4
+# Shared inputs, then each run's own deck or script.
 RECORD_INPUTS  := build/models/lna.osdi build/gds/lna_core.gds \
-                  $(wildcard benches/* circuit/*.sp models/*.sp) \
+                  benches/fixture.sp $(wildcard benches/*.inc) \
+                  $(wildcard circuit/*.sp models/*.sp) \
                   $(filter-out pufstacklna/extraction.py,$(wildcard pufstacklna/*.py)) \
                   signoff/pufstacklna.toml signoff/pufstacklna.limits.toml
+RECORD_BENCH    = $(wildcard benches/$*.sp benches/$*.py)
 RECORD_RC      := $(RECORD_BENCHES:%=build/extraction/rc/%/spec/table.md)
 RECORD_C       := $(RECORD_BENCHES:%=build/extraction/c/%/spec/table.md)
 
@@ -149,11 +153,12 @@ rc-record: venv layout model
 
 record-runs: $(RECORD_RC) $(RECORD_C)
 
-build/extraction/rc/%/spec/table.md: $(RECORD_INPUTS) extraction/rc.toml
+.SECONDEXPANSION:
+build/extraction/rc/%/spec/table.md: $(RECORD_INPUTS) $$(RECORD_BENCH) extraction/rc.toml
 	-signoff sim extraction/rc.toml $* --corner $(RECORD_CORNERS) \
 	  -j $(RECORD_JOBS) --out build/extraction/rc/$*
 
-build/extraction/c/%/spec/table.md: $(RECORD_INPUTS)
+build/extraction/c/%/spec/table.md: $(RECORD_INPUTS) $$(RECORD_BENCH)
 	-signoff sim $(CONFIG) $* --corner $(RECORD_CORNERS) \
 	  -j $(RECORD_JOBS) --out build/extraction/c/$*
 

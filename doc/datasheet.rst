@@ -310,6 +310,41 @@ over the 40 samples, so every part reaches the target within the DAC's
 range. The crossings of doc/crossings.rst were run on the first drawn core
 and not again on the redrawn one.
 
+The same rows with wire resistance in the extracted core are in
+doc/extraction.rst, from ``make rc-record`` (2026-12-25, outside CI), which
+ran every bench at the four corners on both extractions. Every row is met
+there too. The table below gives the worst figures of the rows that wire
+resistance moves most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Capacitance only
+     - With wire resistance
+   * - S21, least (dB)
+     - 9.31, slow_hot
+     - 8.67, slow_hot
+   * - S11, greatest (dB)
+     - -8.34, fast_cold
+     - -9.55, fast_cold
+   * - Noise figure, greatest (dB)
+     - 4.12, slow_hot
+     - 4.44, slow_hot
+   * - 6 GHz gain from power-up (dB)
+     - 10.78, slow_hot
+     - 10.22, slow_hot
+   * - IIP3 at 4 GHz on the model (dBm)
+     - -5.82, slow_hot
+     - -4.93, slow_hot
+   * - Core current error after trim (%)
+     - 2.06
+     - 2.23
+
+S21 falls by 0.64 to 0.98 dB and the noise figure rises by 0.23 to
+0.31 dB; the design review (doc/design_review.rst, finding 27) names the
+wires that cost them.
+
 5. Curves
 =========
 

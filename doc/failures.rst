@@ -373,6 +373,14 @@ numbers the split nets afresh on each run, which reorders the matrix. With
 1 Tohm from every node to ground (``.option rshunt=1e12``) the operating
 point converges at once, and k at tt on c moves by 1e-5.
 
+The model bench then failed the same way in the record of both extractions
+(doc/extraction.rst): its operating point at code 1 at slow_hot on rc, set
+out from the code 0 solution, failed every stepping and the transient
+operating point (a singular matrix at a node of a DAC resistor chain). Its
+transistor decks now carry the same option; with it the 16 codes of that
+deck converge in 94 s, and code 8 draws 10.601 mA, as in the sparam bench's
+deck on rc (10.595 mA).
+
 5.3 A record that judged rows itself
 ------------------------------------
 

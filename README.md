@@ -82,8 +82,30 @@ and fast_cold; rows marked 1.89 V run at that supply at every corner.
 
 The datasheet, doc/datasheet.rst, gives every figure with its limit and
 its run, the curves at each corner, the trim procedure, the layout and the
-model. The same benches on both extractions are compared in
-doc/extraction.rst (`make rc-record`). The crossings of doc/crossings.rst
+model.
+
+The record of both extractions, doc/extraction.rst, ran every bench once
+at the same four corners on the capacitance-only extraction (`c`) and on
+the one with wire resistance (`rc`), outside CI (`make rc-record`,
+2026-12-25). The table below gives the rows that wire resistance moves
+most, each as its worst figure on each extraction and its largest change.
+
+| Figure | Limit | c | rc | Largest change, c to rc |
+|---|---|---|---|---|
+| S21, least from 3.1 to 10.6 GHz | 8 dB or more | 9.31 dB, slow_hot | 8.67 dB, slow_hot | -0.98 dB, slow_cold |
+| S11, greatest over the band | -7 dB or less | -8.34 dB, fast_cold | -9.55 dB, fast_cold | -1.40 dB, slow_cold |
+| Noise figure, greatest over the band | 5 dB or less | 4.12 dB, slow_hot | 4.44 dB, slow_hot | +0.31 dB, slow_hot |
+| 6 GHz gain from power-up | 8 dB or more | 10.78 dB, slow_hot | 10.22 dB, slow_hot | -0.77 dB, slow_cold |
+| Rollett k, least | more than 1 | 1.82, fast_cold | 2.63, fast_cold | +0.82, fast_cold |
+| IIP3 at 4 GHz on the model | -10 dBm or more | -5.82 dBm, slow_hot | -4.93 dBm, slow_hot | +0.90 dB, slow_hot |
+| Core current error after trim | 5% or less | 2.06% | 2.23% | 1.36 points, fast_cold |
+| Untrimmed core current at code 8 over target | 0.80 to 1.35 | 0.938 to 1.160 | 0.927 to 1.146 | -0.013 |
+
+Every row is met on both extractions. The stretch noise-figure row misses
+on both at slow_hot; the IIP3 stretch row misses on `c` and is met on
+`rc`. S21, the noise figure and the trimmed current move by more than the
+0.3 dB and 1% aimed for; doc/design_review.rst, finding 27, names the wires
+that cost them. The crossings of doc/crossings.rst
 were run on the first drawn core and not again on the redrawn one. The
 curves below come from `make plots` (sparam and noise benches at the four
 corners, redrawn core, capacitance only, trimmed code).
