@@ -164,9 +164,10 @@ those tools, installs make from Debian where it is missing and calls
 `make test`.
 
 One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-25)
-took 4477 s for `make test` on 8 cores, while the `rc` record shared the
-machine; its verdicts were `SIGNOFF PASS` for lna_core and for
-pufstacklna, with 485 pytest tests passed.
+took 2663 s for `make test` on 8 cores, while `make` in another fresh
+clone shared the machine for its first 18 minutes; its verdicts were
+`SIGNOFF PASS` for lna_core and for pufstacklna, with 485 pytest tests
+passed.
 
 ## 5. Sign-off
 
