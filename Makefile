@@ -165,13 +165,17 @@ build/extraction/c/%/spec/table.md: $(RECORD_INPUTS) $$(RECORD_BENCH)
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-# The GDS is built from the script and never committed.
+# The GDS is built from the script, and its LEF abstract from the GDS and
+# the ports of signoff/lna_core.toml; neither is committed.
 .PHONY: layout layout-plot
-layout: build/gds/lna_core.gds
+layout: build/gds/lna_core.gds build/gds/lna_core.lef
 
 build/gds/lna_core.gds: layout/lna_core.py layout/canvas.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/lna_core.py -rd out=$@ -rd table=1
+
+build/gds/lna_core.lef: build/gds/lna_core.gds pufstacklna/lef.py signoff/lna_core.toml | venv
+	$(PYTHON) -m pufstacklna.lef $< --cell lna_core --out $@
 
 layout-plot: layout
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/lna_core.gds \
