@@ -5,8 +5,8 @@
 CONFIG    := signoff/pufstacklna.toml
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES   := sparam noise stability compression vce function trim model
-CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_cold_slow_passives,slow_hot_fast_passives
+BENCHES   := sparam noise stability compression vce function sleep wake trim model
+CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_cold_slow_passives,slow_hot_fast_passives,fast_hot_high
 
 # ------------------------------------------------------------------------------
 # Python environment

@@ -42,6 +42,13 @@ rtrim2  tdrive2 trim2   1k
 rtrim3  tdrive3 trim3   1k
 
 * ------------------------------------------------------------------------------
+* Enable pin, 1 kohm and 100 ps edges
+* ------------------------------------------------------------------------------
+* High with the supply in every bench; the sleep benches drive it.
+ven     endrive 0       dc {vdd} pwl(0 0 100n {vdd})
+ren     endrive en      1k
+
+* ------------------------------------------------------------------------------
 * Ground return through the chip's ground bonds
 * ------------------------------------------------------------------------------
 * The IP's VSS is chip_ground. The input source, the supply and IREF return
@@ -53,5 +60,13 @@ lground ground_bond chip_ground 0.1n
 * ------------------------------------------------------------------------------
 * Device and antenna pad
 * ------------------------------------------------------------------------------
-xlna    rfin rfout vdd_pin chip_ground iref trim0 trim1 trim2 trim3 lna
+xlna    rfin rfout vdd_pin chip_ground en iref trim0 trim1 trim2 trim3 lna
 xpad    rfin chip_ground pad
+
+* ------------------------------------------------------------------------------
+* Convergence
+* ------------------------------------------------------------------------------
+* 1 Tohm from every node to ground. On the extraction with resistance the
+* first operating point failed at a node of an rppd chain, which Magic
+* numbers afresh on each run; it moves no figure.
+.option rshunt=1e12

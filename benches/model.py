@@ -90,9 +90,7 @@ def transistor_deck(folder, name, header, netlist, vdd, ports, control):
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / part}" for part in PROJECT_FILES]
     lines += ["", *ports, "",
-              # rshunt: no operating point at code 1 at slow_hot on rc
-              # without it, as for benches/stability.sp
-              ".option method=gear reltol=1e-5 rshunt=1e12", "",
+              ".option method=gear reltol=1e-5", "",
               ".control", "set num_threads=1", *control, ".endc", ".end", ""]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines))

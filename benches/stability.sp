@@ -16,12 +16,6 @@
 .include $ROOT/models/straps.sp
 .include $ROOT/benches/fixture.sp
 
-* Extracted with resistance, the first operating point at slow_hot failed
-* gmin and source stepping on some extractions (Magic numbers nets afresh
-* each run, which reorders the matrix). 1 Tohm from every node to ground
-* settles it and moves no figure.
-.option rshunt=1e12
-
 * the RF output port returns on the chip side
 vport1 rfin  0           dc 0 ac 1 portnum 1 z0 50
 vport2 rfout chip_ground dc 0 ac 1 portnum 2 z0 50

@@ -1,7 +1,7 @@
 * ==============================================================================
 * bias.sp  bias mirror and 4-bit current trim DAC
 * ==============================================================================
-.subckt bias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 VB2 VB3
+.subckt bias VDD RAIL VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 VB2 VB3 sum PULSE
 
 * ------------------------------------------------------------------------------
 * Input mirror
@@ -111,11 +111,11 @@ xcap1c     VB1 VSS               cap_cmim      w=75u l=75u                   ; l
 * ------------------------------------------------------------------------------
 * VB2, divider for Q2
 * ------------------------------------------------------------------------------
-* VB2/VDD = 14/15, from fourteen bottom segments equal to the top one, so
+* VB2/RAIL = 14/15, from fourteen bottom segments equal to the top one, so
 * that the head resistance and the sheet corner cancel. It puts X near 0.7 V
 * at slow_cold, where Q1's base-collector junction sets the floor. Retune the
 * ratio with the top segment's length (8.49u is 2.25k, each 0.1u about 26 ohm).
-xtop       VDD VB2 VSS           rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+xtop       RAIL VB2 VSS           rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
 xbottom1  VB2 bottom1 VSS       rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
 xbottom2  bottom1 bottom2 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
 xbottom3  bottom2 bottom3 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
@@ -130,13 +130,14 @@ xbottom11 bottom10 bottom11 VSS rppd          w=1u l=8.49u b=0              ; 8.
 xbottom12 bottom11 bottom12 VSS rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
 xbottom13 bottom12 bottom13 VSS rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
 xbottom14 bottom13 VSS VSS      rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
-xcap2      VB2 VSS               cap_cmim      w=58u l=58u                   ; 5 pF
+xcap2      VB2 RAIL              cap_cmim      w=58u l=58u                   ; 5 pF, VB2 follows RAIL
 
 * ------------------------------------------------------------------------------
 * VB3, reference for Q3
 * ------------------------------------------------------------------------------
 xdiode3    VB3 VB3 emitter3 VSS  npn13G2       Nx=1                          ; 1 emitter against 24 in Q3
 xemitter3  emitter3 VSS VSS      rppd          w=2u l=11.34u b=0             ; 24 x 62.5 = 1.5k, 5.7 squares
+xshort3    emitter3 PULSE VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2           ; VB3 held at a VBE while the pulse charges it
 xcap3a     VB3 VSS               cap_cmim      w=58u l=58u                   ; 5 pF
 xcap3b     VB3 VSS               cap_cmim      w=58u l=58u                   ; 5 pF
 

@@ -6,7 +6,7 @@
 * coil_<coil>, the part its straps leave, so coil and straps keep that value.
 * The output strap runs from the core's RFOUTCORE to the pin RFOUT.
 
-.subckt lna RFIN RFOUT VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3
+.subckt lna RFIN RFOUT VDD VSS EN IREF TRIM0 TRIM1 TRIM2 TRIM3
 
 xmatch RFIN M VB1STRAP VSS match
 
@@ -23,8 +23,8 @@ xlc1 C1STRAP XSTRAP    coil ind={0.335n*coil_lc1}
 xls2 CPSTRAP B2STRAP   coil ind={0.307n*coil_ls2}
 * Q2 degeneration to X
 xle2 E2STRAP XSTRAP    coil ind={0.446n*coil_le2}
-* shunt peak
-xlpk PKSTRAP VDD       coil ind={1.86n*coil_lpk}
+* shunt peak, returned to the switched rail
+xlpk PKSTRAP RAIL      coil ind={1.86n*coil_lpk}
 * Q3 collector load
 xlc3 C3STRAP VC3FSTRAP coil ind={2.20n*coil_lc3}
 * Q3 emitter choke, keeps its bias resistor's noise out of the band
@@ -37,7 +37,7 @@ xstraps VB1 VB1STRAP B1 B1STRAP E1 E1STRAP C1 C1STRAP X XSTRAP CP CPSTRAP
 + B2 B2STRAP E2 E2STRAP PK PKSTRAP C3 C3STRAP VC3F VC3FSTRAP E3 E3STRAP
 + E3FEED E3FEEDSTRAP RFOUTCORE RFOUT straps
 
-xcore VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 B1 E1 C1 X CP B2 E2 PK C3 VC3F
-+ E3 E3FEED RFOUTCORE lna_core
+xcore VDD VSS EN RAIL IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 B1 E1 C1 X CP B2 E2 PK C3
++ VC3F E3 E3FEED RFOUTCORE lna_core
 
 .ends lna

@@ -4,7 +4,7 @@
 * Q1 and Q2 carry the same 5.5 mA. X is the AC ground between them (Cbyp),
 * so Q1's collector sees Lc1 and Q2 sees Le2, both returned to X outside.
 
-.subckt stack VSS VB2 B1 E1 C1 X CP B2 E2 C2 PK
+.subckt stack VSS RAIL VB2 B1 E1 C1 X CP B2 E2 C2 PK
 
 * ------------------------------------------------------------------------------
 * Lower device Q1
@@ -28,9 +28,10 @@ xcbe B1 E1 cap_cmim w=15.24u l=15.24u
 * ------------------------------------------------------------------------------
 * Node X and the coupling into Q2
 * ------------------------------------------------------------------------------
-* 10 pF AC ground, 5 ohm at 3.1 GHz
+* 10 pF AC ground, 5 ohm at 3.1 GHz; half returns to RAIL, so that X
+* follows RAIL at half its step as EN rises and falls
 xcbypa X VSS cap_cmim w=57.68u l=57.68u
-xcbypb X VSS cap_cmim w=57.68u l=57.68u
+xcbypb X RAIL cap_cmim w=57.68u l=57.68u
 
 * series coupling with Ls2 and Q2's input
 xccpl C1 CP cap_cmim w=36.99u l=36.99u

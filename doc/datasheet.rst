@@ -25,13 +25,15 @@ The block diagram below shows the signal path and the bias.
    port --+--coil--||--+---coil---Q1 C--Lc1--+--Le2--E Q2 C--+---||---E Q3 C--||--+ 50 ohm
           |            |          E          |         B     |        |    Lc3
          60 fF    L2 || C2        Le        Cbyp     Ls2     Rpk+Lpk  Le3  to VC3F
-                  (L2 to VB1)                         Ccpl    to VDD   |    (rppd from VDD,
-                                                      from Q1 C       E3FEED  floor devices)
-          IREF, TRIM[3:0] --> bias mirror and DAC --> VB1, VB2, VB3
+                  (L2 to VB1)            (to VSS    Ccpl    to RAIL  |    (rppd from RAIL,
+                                          and RAIL)  from Q1 C       E3FEED  floor devices)
+          IREF, TRIM[3:0] --> bias mirror and DAC --> VB1, VB2 (divider of RAIL), VB3
+          EN --> sleep block: VDD --switch--> RAIL; IREF line and mirror off; wake-up pulse
 
 The drawn core ``lna_core`` holds Q1, Q2, Q3, Q3's two floor devices, their
-cap_cmim and rppd parts, the bias mirror and the DAC. The eight coils (Q of
-10), the two ladder capacitors and the pad are outside the core.
+cap_cmim and rppd parts, the bias mirror, the DAC and the sleep block
+(section 9). The eight coils (Q of 10), the two ladder capacitors and the
+pad are outside the core.
 
 2. Pins
 =======
@@ -62,7 +64,12 @@ The top cell ``lna`` has the pins below.
      - 100 uA reference current into the pin
    * - TRIM0 to TRIM3
      - input
-     - Trim code, binary, TRIM3 most significant, CMOS levels at VDD
+     - Trim code, binary, TRIM3 most significant, CMOS levels at VDD; the
+       code is held in both states of EN
+   * - EN
+     - input
+     - High: awake. Low: asleep (section 9). CMOS levels at VDD, driven at
+       all times; there is no pull inside
 
 3. Operating conditions
 =======================
@@ -81,7 +88,8 @@ benches set up (benches/fixture.sp).
    * - Temperature
      - -20 to 85 C
    * - Reference current
-     - 100 uA from a source with 1 Mohm in parallel, returned to the supply
+     - 100 uA from a source with 1 Mohm in parallel, returned to the supply;
+       removed with EN low in the sleep and wake-up benches
    * - Trim code
      - The code that the production procedure picks (section 6); supply
        power at code 8
@@ -92,8 +100,9 @@ benches set up (benches/fixture.sp).
      - 50 ohm port through the 60 fF pad model
    * - Load
      - 50 ohm, standing in for the mixer's input, returned to VSS
-   * - Trim pins
-     - 0 V or VDD through 1 kohm with 100 ps edges
+   * - Trim pins and EN
+     - 0 V or VDD through 1 kohm with 100 ps edges; EN high except in the
+       sleep and wake-up benches
 
 The output is a current output. S22 lies near -1 dB over the band, so the
 mixer's input must itself be the 50 ohm termination that the gain figures
@@ -531,7 +540,7 @@ The core passes the kit's DRC and LVS, and the project's own LU.b and
 wide-line rules (``make rules``). Its analog configuration,
 signoff/lna_core.toml, extracts it with wire resistance as well as
 capacitance and holds the core's gain at 6 GHz at code 8 to 8 dB at the
-four CI corners (section 9); every other bench simulates the
+four CI corners (section 4); every other bench simulates the
 capacitance-only extraction. The core's ports are those of
 circuit/lna_core.sp: VDD, VSS, IREF, TRIM0 to TRIM3, and the coil and
 ladder terminals VB1, B1, E1, C1, X, CP, B2, E2, PK, C3, VC3F, E3, E3FEED

@@ -405,3 +405,71 @@ which make keeps once its table is written and runs again only when a
 source of the benches changes; pufstacklna/extraction.py reads several
 runs a side, each row from one run only, and fails on runs of one side
 that hold different extractions.
+
+6. Sleep mode
+=============
+
+The sleep mode was designed on the schematic at the four CI corners with
+the wake-up runs of benches/wake.sp, before it was drawn. Each attempt
+below missed a row of the sleep mode, or its VCE limit, and was changed.
+
+6.1 A boost on SUM that overshot at code 0
+------------------------------------------
+
+The first wake-up pulled SUM down during the pulse through a resistor with
+three more mirror diodes beside xsum. The resistor's current does not follow
+the code: at code 0 SUM sank 0.1 V below its level, the mirror then drove
+VB1 and VB3 high, and xsum took SUM back with a time constant of 25 to 50 ns.
+The core current was 22% high 50 ns after EN and 10% high after 90 ns, and
+the gain took 129 ns at slow_hot to come within 1 dB. A capacitor from an
+inverter's output to SUM now moves it by charge, 0.85 V of 1.8 V, about its
+level less a little; the DAC takes the rest down in a few ns.
+
+6.2 Q2 at 1.63 V as RAIL rose
+-----------------------------
+
+With RAIL driven up in 3 ns, Q2's collector followed it at once while X,
+held by Cbyp to VSS, lagged by 5 to 8 ns: Q2's base follows VB2 only
+through xrb2, and xccpl ties it to X. Q2 saw 1.63 V at tt. A slower gate
+driver, with RAIL up in about 20 ns, gave 1.46 V at tt but 1.63 V at
+fast_cold, and a slower one left RAIL short of 1.5 V 50 ns after EN at
+slow_hot. Half of Cbyp (xcbypb) now returns to RAIL and
+xcap2 holds VB2 to RAIL, so that X follows RAIL at half its step and VB2 at
+all of it, on both edges.
+
+6.3 Q1 at five times its current after the boost
+------------------------------------------------
+
+VB1, charged during the pulse from VDD through a resistor, reached its level
+and then drove the reference diodes and Q1 at five times their current until
+the pulse ended. Ten more diodes (xclamp) now sit on VB1 during the pulse,
+so that Q1 runs below its current while the boost lasts and reaches it from
+the mirror after.
+
+6.4 X pulled down as Q1 turned on
+---------------------------------
+
+When VB1 arrived Q1 took its current from X faster than Q2 could give it:
+xccpl holds Q2's base to X, so Q2's base-emitter voltage rises only as xrb2
+(2 kohm) recharges xccpl. X fell to 0.16 V at tt, and with the boost that
+the slow corners need, Q2 saw 1.67 to 1.80 V 10 us after EN fell. A sink on X
+during the pulse made it worse (1.59 V), and a 2 um switch across xrb2 was
+weaker than xrb2. A follower from VB2 onto X during the pulse (xhelper) now
+holds X within a VBE of VB2 while Q2's base catches up: Q2 stays under
+1.2 V at every corner.
+
+6.5 No operating point with EN low
+----------------------------------
+
+The first EN-low operating point failed dynamic and true gmin stepping and
+source stepping: with the rail switch open, nodes such as the boost's drain
+are held only by junctions. The one ``.option rshunt=1e12`` in
+benches/fixture.sp, which every bench includes, settles it (finding 38),
+and the options in benches/stability.sp and benches/model.py are gone.
+
+6.6 A tone through the 10 us sleep
+----------------------------------
+
+The first 10 us wake-up run held its tone from the start; the truncation
+error then kept the step near a picosecond through the whole sleep and the
+run did not end in 6 minutes. The tone now starts at EN's rising edge.

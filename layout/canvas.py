@@ -19,6 +19,7 @@ LAYER = {
     "Metal5":      (67, 0),
     "TopMetal1":   (126, 0),
     "TopMetal2":   (134, 0),
+    "TopVia1":     (125, 0),
     "NWell":       (31, 0),
     "ThickGateOx": (44, 0),
 }
@@ -143,10 +144,11 @@ class Canvas:
         return cell.dbbox().transformed(local)
 
     # ---- current-carrying wires ---------------------------------------------
-    def strap(self, layer, x1, y1, x2, y2, current, note=""):
+    def strap(self, layer, x1, y1, x2, y2, current, note="", listed=True):
         """A straight strap carrying current (mA) along its longer side; its
         width is checked against the kit's DC limit and it is listed in
-        STRAPS for the layout's table."""
+        STRAPS for the layout's table. A strap of a set drawn alike is
+        checked but not listed (listed=False); the set's first one is."""
         width = min(abs(x2 - x1), abs(y2 - y1))
         length = max(abs(x2 - x1), abs(y2 - y1))
         limit = DENSITY_MA_PER_UM[layer] * width
@@ -154,7 +156,8 @@ class Canvas:
         if current > limit:
             raise ValueError("%s strap at %s: %.2f mA over its %.2f mA (%.2f um)"
                              % (layer, where, current, limit, width))
-        STRAPS.append((note, layer, width, length, current, limit))
+        if listed:
+            STRAPS.append((note, layer, width, length, current, limit))
         self.rect(layer, x1, y1, x2, y2)
 
 

@@ -15,7 +15,7 @@ import pya
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from canvas import STRAPS, Canvas, snap  # noqa: E402
+from canvas import STRAPS, Canvas, check_cuts, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Rows of small devices
@@ -227,7 +227,7 @@ DIVIDER_PITCH = 2.6
 
 def divider(canvas):
     """xtop and xbottom1..14, rppd 1u x 8.49u each, as a meander over a tie
-    rail. Returns the VDD, VB2 and VSS points."""
+    rail. Returns the RAIL and VB2 points."""
     count = 15
     tie_rail(canvas, -1.0, (count - 1) * DIVIDER_PITCH + 2.0, "ptap1")
     base = 2.5
@@ -241,7 +241,7 @@ def divider(canvas):
         canvas.hwire("Metal1", x + 0.02, x + DIVIDER_PITCH + 0.98, y, 0.3)
     last = (count - 1) * DIVIDER_PITCH
     canvas.rect("Metal1", last + 0.02, RAIL_TOP - 0.05, last + 0.98, base - 0.13)   # to VSS
-    return {"VDD": (0.5, base + 8.77), "VB2": (1.8, base - 0.28)}
+    return {"RAIL": (0.5, base + 8.77), "VB2": (1.8, base - 0.28)}
 
 
 # ==============================================================================
@@ -305,9 +305,10 @@ def cap_row(canvas, caps, drop_y=None):
 # DAC, PMOS mirror and VB2 divider in one strip, with the bias capacitors in a
 # row over it. VB3's reference sits with re3 in the RF strip. Returns the
 # block's nets for the core.
-BIAS_CAP_Y = 52.0
-BIAS_RIGHT = 443.44         # VSS Metal1 riser at the strip's right end
-VB3_X      = 350.0          # VB3 riser to Q3's base band
+BIAS_CAP_Y    = 52.0
+BIAS_RIGHT    = 443.44      # VSS Metal1 riser at the strip's right end
+VB3_X         = 350.0       # VB3 riser to Q3's base band
+FLOOR_RISER_X = 300.0       # RAIL riser to xfloortop
 
 
 def bias(canvas):
@@ -325,7 +326,7 @@ def bias(canvas):
         (75, "VB1", "VSS"),             # xcap1c
         (58, "VB3", "VSS"),             # xcap3a, 5 pF
         (57.68, "VC3F", "VSS", 62.0),   # xcvc3d (buffer.sp); xcap3b sits by Q3
-        (58, "VB2", "VSS")], drop_y=-3.8)  # xcap2
+        (58, "VB2", "RAIL")], drop_y=-3.8)  # xcap2, VB2 follows RAIL
     landing = BIAS_CAP_Y + LANDING_Y
     for x, y in caps["VSS drop"][:3]:
         canvas.rect("TopMetal2", dac_x + x - 3.0, 40.0, dac_x + x + 3.0, BIAS_CAP_Y + y + 1.5)
@@ -375,17 +376,19 @@ def bias(canvas):
         canvas.via("Metal3", "Metal4", dac_x + x, y_vb3)
     nets["VB3"] = ("Metal3", x_vb3 + 3.0, y_vb3)
 
-    # VDD: mirror to the divider on Metal3 at y 43.5
-    y_vdd = landing - 4.0
-    x_vdd = pmos_x + pmos_straps["VDD"]
-    x_top = divider_x + divider_points["VDD"][0]
-    y_top = 4.0 + divider_points["VDD"][1]
-    canvas.vwire("Metal4", x_vdd, pmos_y + 2 * PMOS_ROW - 2.5, y_vdd + 0.2, WIRE)
-    canvas.via("Metal3", "Metal4", x_vdd, y_vdd)
-    canvas.hwire("Metal3", x_vdd - 0.2, x_top + 0.2, y_vdd, WIRE)
-    canvas.via("Metal3", "Metal4", x_top, y_vdd)
-    canvas.vwire("Metal4", x_top, y_top, y_vdd, WIRE)
+    # RAIL: xfloortop's riser, the divider and xcap2 on Metal3 at y 43.5,
+    # up to xcap2's plate, which joins the switch (0.1 mA)
+    y_rail = landing - 4.0
+    x_top = divider_x + divider_points["RAIL"][0]
+    y_top = 4.0 + divider_points["RAIL"][1]
+    x_cap2, y_cap2 = dac_x + caps["RAIL"][0][0], BIAS_CAP_Y + caps["RAIL"][0][1]
+    canvas.hwire("Metal3", FLOOR_RISER_X - 0.2, x_cap2 + 0.2, y_rail, WIRE)
+    canvas.via("Metal3", "Metal4", x_top, y_rail)
+    canvas.vwire("Metal4", x_top, y_top, y_rail, WIRE)
     canvas.via("Metal1", "Metal4", x_top, y_top)
+    canvas.via("Metal3", "Metal4", x_cap2, y_rail)
+    canvas.vwire("Metal4", x_cap2, y_rail - 0.2, y_cap2, WIRE)
+    nets["RAIL"] = (x_cap2, y_cap2)
 
     # VB2: divider to its cap
     x_cap2 = dac_x + caps["VB2"][0][0]
@@ -407,15 +410,18 @@ def bias(canvas):
     canvas.rect("Metal1", dac_x + caps_width, landing - 0.95, right + 1.6, landing + 0.95)
 
     # supply drops from the TopMetal2 grid: VSS onto the DAC rail, VDD onto
-    # the mirror's three rails (0.1 and 0.5 mA; one cut a level would do)
+    # the mirror's three rails (0.1 and 0.5 mA; one cut a level would do);
+    # the mirror's right third lies under xkick
     for x in [40.0, 100.0, 160.0, 220.0]:
         canvas.via("Metal1", "TopMetal2", x, rail_y, columns=2, rows=2, current=0.1)
     for row in range(3):
         y = pmos_y + row * PMOS_ROW + (RAIL_BOTTOM + RAIL_TOP) / 2
-        for x in [pmos_x + 20.0, pmos_x + 60.0, pmos_x + 100.0]:
+        for x in [pmos_x + 20.0, pmos_x + 50.0, pmos_x + 75.0]:
             canvas.via("Metal1", "TopMetal2", x, y, columns=2, rows=2, current=0.5 / 3)
     nets["VSS"] = ("TopMetal2", 20.0, 10.0)
     nets["VDD"] = ("TopMetal2", pmos_x + 60.0, 10.0)
+    # the mirror's buses at its right end, for the sleep block
+    nets["mirror"] = (pmos_x + PMOS_WIDTH + 1.0, pmos_y)
     return nets
 
 
@@ -631,16 +637,35 @@ def buffer(canvas):
     canvas.via("Metal1", "Metal2", xe + 1.0, ye + 11.62)
     canvas.via("Metal1", "Metal3", xd - 4.1, yd - 1.3)
     points["VB3"] = (xd - 4.1, yd - 1.3)
+
+    # xshort3 (bias.sp) nmosHV 20u x 0.45u in two fingers, turned, between
+    # the star and emitter3: sources down to the star, the drain up to
+    # emitter3's line, the gates out to PULSE on the right
+    short = canvas.frame(446.5, -11.0, rotation=90)
+    short.place("nmosHV", {"w": "20u", "l": "0.45u", "ng": 2}, 0, 0)
+    for u in [0.15, 1.81]:
+        short.rect("Metal2", u - 0.2, -0.1, u + 0.2, 8.9)
+        short.via("Metal1", "Metal2", u, 4.4, rows=21)
+    short.rect("Metal2", 0.78, 0.9, 1.18, 10.2)
+    short.via("Metal1", "Metal2", 0.98, 5.3, rows=21)
+    canvas.rect("Metal2", 446.0, star_y + 1.4, 446.6, -11.0 + 2.01)
+    canvas.rect("Metal2", 436.9, -11.0 + 0.78, 437.3, yd)
+    canvas.rect("GatPoly", 446.68, -11.0 + 0.34, 447.2, -11.0 + 1.62)
+    canvas.via("GatPoly", "Metal1", 446.94, -11.0 + 0.98)
+    canvas.rect("Metal1", 446.81, -11.0 + 0.9, 447.95, -11.0 + 1.06)
+    canvas.via("Metal1", "Metal4", 447.8, -11.0 + 0.98)
+    canvas.rect("ThickGateOx", 435.9, -11.6, 447.4, -8.4)
+    points["PULSE"] = (447.8, -11.0 + 0.98)
     return points
 
 
 def floor_reference(canvas):
     """xfloortop, xfloordiode and xfloorref of buffer.sp, over the 58 um bias
     capacitors. Returns the FLOOR point on Metal3."""
-    # xfloortop rppd 0.5u x 38.7u, turned: VDD on the VDD riser at x 300
+    # xfloortop rppd 0.5u x 38.7u, turned: RAIL on the RAIL riser at x 300
     x, y = 338.98, 124.0
     canvas.place("rppd", {"w": "0.5u", "l": "38.7u", "b": 0}, x, y, rotation=90)
-    canvas.via("Metal1", "Metal4", 300.0, y + 0.25)
+    canvas.via("Metal1", "Metal4", FLOOR_RISER_X, y + 0.25)
     head = x + 0.13
 
     # xfloordiode npn13G2 Nx=1: collector and base joined on the left side
@@ -663,19 +688,453 @@ def floor_reference(canvas):
 
 
 def feed(canvas, x, y):
-    """xrfeed rppd 8u x 2.8u (buffer.sp), turned: VC3F left, VDD right. Each
-    head takes Q3's 4.8 mA along its 8 um (0.6 mA/um of Metal1) into a stack
-    of 144 cuts a level."""
+    """xrfeed rppd 8u x 2.8u (buffer.sp), turned: VC3F left, RAIL right. Each
+    head takes Q3's 4.8 mA and the floor's along its 8 um (0.65 mA/um of
+    Metal1) into a stack of 144 cuts a level; RAIL's, behind the switch, has
+    180 and 32 TopVia1 and 8 TopVia2."""
     length = 2.8
     canvas.place("rppd", {"w": "8u", "l": "%gu" % length, "b": 0}, x, y, rotation=90)
     # turned by 90 degrees the heads lie at x - length - 0.28 and x + 0.28
     canvas.rect("Metal1", x + 0.13, y + 0.02, x + 4.5, y + 7.98)
-    canvas.via("Metal1", "TopMetal2", x + 2.5, y + 4.0, columns=8, rows=18, top_columns=2,
-               top_rows=6, top2_rows=3, current=4.8)
+    canvas.via("Metal1", "TopMetal2", x + 2.5, y + 4.0, columns=10, rows=18, top_columns=4,
+               top_rows=8, top2_columns=2, top2_rows=4, current=FEED_MA)
     canvas.rect("Metal1", x - length - 8.5, y + 0.02, x - length - 0.13, y + 7.98)
     canvas.via("Metal1", "TopMetal1", x - length - 3.0, y + 4.0, columns=8, rows=18,
                top_columns=2, top_rows=6, current=4.8)
-    return {"VDD": (x + 2.5, y + 4.0), "VC3F": (x - length - 3.0, y + 4.0)}
+    return {"RAIL": (x + 2.5, y + 4.0), "VC3F": (x - length - 3.0, y + 4.0)}
+
+
+# ==============================================================================
+# Sleep: rail switch
+# ==============================================================================
+# xrail (sleep.sp) lies in the right column with its fingers along x:
+# sources on the right under VDD's spine, drains on the left under RAIL's
+# plate, so that neither current turns in thin metal. Every strip is doubled
+# on Metal2 and meets its own Metal3 plate over its own half of the finger;
+# each plate rises to TopMetal2 through eight stacks. Three instances with
+# well ties between them keep every P+ within 20 um of a tie (LU.a).
+SWITCH_MA     = 10.7        # RAIL at tt: the stack's 5.5, xrfeed's 5.2, 0.1 more
+PAD_MA        = 5.5         # the stack's current out of the RAIL pad into Lpk
+FEED_MA       = 5.2         # Q3's 4.8 mA and the floor's 0.36 mA at most
+SWITCH_X      = 488.6       # the fingers' VDD end
+SWITCH_Y      = 52.0        # the first strip's edge
+SWITCH_PARTS  = [37, 37, 36]    # fingers of 40 um in each instance
+SWITCH_GAP    = 2.4         # between instances, for a well tie
+SWITCH_STACKS = 8           # Metal3 to TopMetal2 stacks on each plate
+
+
+def switch_length():
+    return sum(0.78 * n + 0.3 for n in SWITCH_PARTS) + SWITCH_GAP * (len(SWITCH_PARTS) - 1)
+
+
+def rail_switch(canvas):
+    """xrail pmosHV 4400u x 0.4u in 110 fingers of 40 um. Returns the foot
+    of its gate bar on Metal4."""
+    device = canvas.frame(SWITCH_X, SWITCH_Y, rotation=90)
+    length = switch_length()
+    bar = SWITCH_X - 41.2
+    # strips 0.78 um apart, sources even and drains odd; an inner strip
+    # takes two fingers' current
+    strip_ma = 2 * SWITCH_MA / 110
+    start = 0.0
+    ties = [-2.1]
+    for fingers in SWITCH_PARTS:
+        device.place("pmosHV", {"w": "%gu" % (40 * fingers), "l": "0.4u", "ng": fingers},
+                     start, 0)
+        for index in range(fingers + 1):
+            u = start + 0.15 + 0.78 * index
+            first = start == 0.0 and index == 0
+            device.strap("Metal1", u - 0.15, 0.0, u + 0.15, 40.0, strip_ma,
+                         "switch strips, 111 alike", listed=first)
+            device.via("Metal1", "Metal2", u, 20.0, rows=95)
+            device.strap("Metal2", u - 0.22, 0.0, u + 0.22, 40.0, strip_ma,
+                         "switch strips, 111 alike", listed=first)
+            device.via("Metal2", "Metal3", u, 9.6 if index % 2 == 0 else 30.4, rows=45)
+        # gate: every finger's poly out past the drains' end to a bar
+        for index in range(fingers):
+            y = SWITCH_Y + start + 0.34 + 0.78 * index
+            canvas.rect("GatPoly", bar, y, SWITCH_X - 40.1, y + 0.4)
+            if index % 2 == 0:
+                canvas.via("GatPoly", "Metal1", bar + 0.25, y + 0.2)
+        end = start + 0.78 * fingers + 0.3
+        ties.append(end + SWITCH_GAP / 2)
+        start = end + SWITCH_GAP
+    top = SWITCH_Y + length - 0.34
+    canvas.rect("GatPoly", bar, SWITCH_Y + 0.34, bar + 0.5, top)
+    canvas.rect("Metal1", bar + 0.12, SWITCH_Y - 1.0, bar + 0.38, top)
+    foot = (bar + 0.25, SWITCH_Y - 0.8)
+    canvas.via("Metal1", "Metal4", foot[0], foot[1])
+
+    # plates: sources on the right, drains on the left
+    device.strap("Metal3", -0.3, -0.2, length + 0.3, 19.5, SWITCH_MA, "switch sources on Metal3")
+    device.strap("Metal3", -0.3, 20.5, length + 0.3, 40.2, SWITCH_MA, "switch drains on Metal3")
+    for layer in ["Metal4", "Metal5"]:
+        device.rect(layer, -0.3, -0.2, length + 0.3, 19.5)
+        device.rect(layer, -0.3, 20.5, length + 0.3, 40.2)
+    device.rect("TopMetal1", -0.3, 1.1, length + 0.3, 18.1)
+    device.rect("TopMetal1", -0.3, 23.1, length + 0.3, 39.1)
+    pitch = length / SWITCH_STACKS
+    for index in range(SWITCH_STACKS):
+        y = SWITCH_Y + pitch * (index + 0.5)
+        for x in [SWITCH_X - 9.3, SWITCH_X - 31.6]:
+            canvas.via("Metal3", "TopMetal2", x, y, columns=20, rows=18, top_columns=10,
+                       top_rows=9, top2_columns=5, top2_rows=4,
+                       current=SWITCH_MA / SWITCH_STACKS)
+
+    # well ties under, between and over the instances, to the sources'
+    # plate; the last one clear of the oxide (TGO.b)
+    ties[-1] += 0.4
+    canvas.rect("ThickGateOx", bar - 0.5, SWITCH_Y - 0.62, SWITCH_X + 0.8,
+                SWITCH_Y + length + 0.62)
+    canvas.rect("NWell", bar - 0.5, SWITCH_Y - 3.2, SWITCH_X + 0.8, SWITCH_Y + length + 2.8)
+    canvas.rect("Metal3", SWITCH_X - 19.5, SWITCH_Y - 2.8, SWITCH_X + 0.2, SWITCH_Y)
+    canvas.rect("Metal3", SWITCH_X - 19.5, SWITCH_Y + length, SWITCH_X + 0.2,
+                SWITCH_Y + length + 2.2)
+    for u in ties:
+        canvas.place("ntap1", {"w": "38u", "l": "1u"}, SWITCH_X - 39.0, SWITCH_Y + u - 0.5)
+        for x in [SWITCH_X - 16.0, SWITCH_X - 10.0, SWITCH_X - 4.0]:
+            canvas.via("Metal1", "Metal3", x, SWITCH_Y + u)
+    return foot
+
+
+# ==============================================================================
+# Sleep: logic
+# ==============================================================================
+# The gate driver, the bias switches and the wake-up pulse lie under the
+# switch (x 446 to 490, y 0 to 48): NMOS over a VSS tie rail, PMOS under an
+# NWell tie rail, six Metal3 tracks between them, Metal4 for every net that
+# crosses a row. xkick lies over the mirror's right end and xdelaycap over
+# the divider; their lines and those of IREF, SUM, VB1 and VB3 come in from
+# the left on Metal3.
+N_TOP      = 8.5            # NMOS Activ tops
+N_GATE     = 9.35           # NMOS gate contacts
+P_BOTTOM   = 16.0           # PMOS Activ bottoms
+P_GATE     = 15.4           # PMOS gate contacts
+VSS_TOP    = 2.95           # VSS tie rail's upper edge
+VDD_BOTTOM = 27.35          # NWell tie rail's lower edge
+TRACKS     = {"enb": 10.4, "PULSE": 11.2, "ended": 12.0, "delayed": 12.8, "EN": 13.6,
+              "PULSEB": 14.4}
+LINES      = {"IREF": 21.4, "kick": 29.5, "delayed": 35.5, "SUM": 40.0, "VB1": 41.0,
+              "VB3": 42.0, "RAIL": 43.5}
+KICK_X, KICK_Y   = 340.5, 1.2   # xkick's MIM, clear of xcvc3d's and xcap2's tabs
+DELAY_X, DELAY_Y = 394.5, 3.3   # xdelaycap's MIM, under xcap2's tab
+PULSEB_RISER     = 446.6        # Metal4, up the right column beside PULSE
+
+# column: x; NMOS w, gate, left and right strips; PMOS w, fingers, gate, strips
+LOGIC = [
+    (447.0, (4, "EN", "VSS", "gate"), (4, 1, "EN", ["VDD", "gate"])),            # xgaten, xgatep
+    (450.0, (1, "EN", "VSS", "enb"), (2, 1, "EN", ["VDD", "enb"])),              # xinvn, xinvp
+    (453.0, (4, "EN", "VSS", "kick"), (8, 1, "EN", ["VDD", "kick"])),            # xkickn, xkickp
+    (456.0, (2, "enb", "VSS", "IREF"), (2, 1, "EN", ["SUM", "VDD"])),            # xiref, xsumup
+    (459.0, (1, "enb", "VSS", "PULSE"), (4, 1, "enb", ["VDD", "nor"])),          # xnorn1, xnorp1
+    (462.0, (1, "ended", "VSS", "PULSE"), (4, 1, "ended", ["nor", "PULSE"])),    # xnorn2, xnorp2
+    (465.0, (1, "delayed", "VSS", "ended"), (2, 1, "delayed", ["VDD", "ended"])),  # xendn, xendp
+    (468.0, (1, "PULSE", "VSS", "PULSEB"), (2, 1, "PULSE", ["VDD", "PULSEB"])),  # xpulsen, xpulsep
+    (471.0, (1, "PULSEB", "VSS", "clampbase"),                                   # xclampoff
+     (40, 4, "PULSEB", ["VDD", "charge1", "VDD", "charge1", "VDD"])),            # xcharge1
+    (476.0, (2, "PULSE", "clampbase", "VB1"), (10, 1, "PULSEB", ["VDD", "charge3"])),  # xclampon, xcharge3
+    (479.0, (2, "enb", "VSS", "RAIL"), None),                                     # xdown
+]
+
+
+def logic_nmos(canvas, x, w, left, right):
+    """nmosHV w x 0.45u under N_TOP, gate contact above, sources to VSS."""
+    bottom = N_TOP - w
+    canvas.place("nmosHV", {"w": "%gu" % w, "l": "0.45u", "ng": 1}, x, bottom)
+    canvas.rect("GatPoly", x + 0.34, N_TOP, x + 0.79, N_GATE + 0.2)
+    canvas.via("GatPoly", "Metal1", x + 0.565, N_GATE)
+    canvas.rect("Metal1", x - 0.55, N_GATE - 0.08, x + 0.695, N_GATE + 0.08)
+    canvas.via("Metal1", "Metal2", x - 0.4, N_GATE)
+    for strip, net in [(x + 0.15, left), (x + 0.98, right)]:
+        if net == "VSS":
+            canvas.rect("Metal1", strip - 0.08, VSS_TOP, strip + 0.08, bottom)
+
+
+def logic_pmos(canvas, x, w, fingers, strips):
+    """pmosHV w x 0.4u over P_BOTTOM, gate contact below, sources to VDD."""
+    top = P_BOTTOM + w / fingers
+    canvas.place("pmosHV", {"w": "%gu" % w, "l": "0.4u", "ng": fingers}, x, P_BOTTOM)
+    if fingers == 1:
+        canvas.rect("GatPoly", x + 0.34, P_GATE - 0.25, x + 0.74, P_BOTTOM)
+        canvas.via("GatPoly", "Metal1", x + 0.54, P_GATE)
+        canvas.rect("Metal1", x - 0.55, P_GATE - 0.08, x + 0.67, P_GATE + 0.08)
+    else:
+        # the fingers' gates joined under the device
+        canvas.rect("GatPoly", x - 0.55, P_GATE - 0.25, x + 0.74 + 0.78 * (fingers - 1),
+                    P_BOTTOM - 0.18)
+        canvas.via("GatPoly", "Metal1", x - 0.4, P_GATE)
+        canvas.rect("Metal1", x - 0.55, P_GATE - 0.2, x - 0.25, P_GATE + 0.2)
+    canvas.via("Metal1", "Metal2", x - 0.4, P_GATE)
+    for index, net in enumerate(strips):
+        strip = x + 0.15 + 0.78 * index
+        if net == "VDD":
+            canvas.rect("Metal1", strip - 0.08, top, strip + 0.08, VDD_BOTTOM)
+
+
+def sleep_logic(canvas, gate_foot):
+    """The sleep block's small devices, its tracks and its lines out."""
+    taps = {name: [] for name in TRACKS}
+    taps["PULSE"].append(445.9)         # riser to xshort3
+    taps["EN"].append(452.0)            # pin
+    taps["delayed"].append(448.9)       # riser to xdelay and xdelaycap
+    taps["enb"].append(488.55)          # xdelay's lower head
+    taps["PULSEB"].append(PULSEB_RISER)  # riser to the follower on X
+    for x, nmos, pmos in LOGIC:
+        w, gate, left, right = nmos
+        logic_nmos(canvas, x, w, left, right)
+        if pmos is not None:
+            logic_pmos(canvas, x, pmos[0], pmos[1], pmos[3])
+        # gate verticals on Metal2 to the tracks
+        pairs = [(N_GATE, gate)] + ([(P_GATE, pmos[2])] if pmos is not None else [])
+        if pmos is not None and pmos[2] == gate:
+            canvas.vwire("Metal2", x - 0.4, N_GATE, P_GATE, 0.2)
+        else:
+            for y, net in pairs:
+                canvas.vwire("Metal2", x - 0.4, y, TRACKS[net], 0.2)
+        for net in sorted(set(net for _, net in pairs)):
+            canvas.via("Metal2", "Metal3", x - 0.4, TRACKS[net])
+            taps[net].append(x - 0.4)
+        # drains joined on Metal2, on to their track
+        joined = pmos is not None and pmos[3][-1] == right
+        if joined or right in TRACKS:
+            canvas.via("Metal1", "Metal2", x + 0.98, N_TOP - 0.3)
+            y2 = P_BOTTOM + 0.4 if joined else TRACKS[right] + 0.15
+            canvas.rect("Metal2", x + 0.805, N_TOP - 0.4, x + 1.105, y2)
+            if joined:
+                canvas.via("Metal1", "Metal2", x + 0.93, P_BOTTOM + 0.3)
+            if right in TRACKS:
+                canvas.via("Metal2", "Metal3", x + 0.955, TRACKS[right])
+                taps[right].append(x + 0.955)
+    for net, y in TRACKS.items():
+        canvas.hwire("Metal3", min(taps[net]) - 0.15, max(taps[net]) + 0.15, y, 0.3)
+
+    # rails, wells and ties
+    tie_rail(canvas.frame(0, 4.0), 445.0, 487.6, "ptap1")
+    canvas.rect("Metal1", 446.6, VDD_BOTTOM - 0.05, 484.0, VDD_BOTTOM + 1.85)
+    canvas.place("ntap1", {"w": "30.4u", "l": "1u"}, 446.9, VDD_BOTTOM + 0.4)
+    canvas.rect("NWell", 446.2, P_GATE - 0.4, 478.0, VDD_BOTTOM + 2.35)
+    canvas.rect("ThickGateOx", 446.2, 3.7, 481.0, 26.8)
+    canvas.via("Metal1", "TopMetal2", 483.0, VDD_BOTTOM + 0.9, columns=2, rows=2, current=1.0)
+
+    def riser(x, y1, y2):
+        canvas.vwire("Metal4", x, y1 - 0.15, y2 + 0.15, 0.3)
+
+    # gate: xgatep's drain up to the switch's gate bar
+    canvas.via("Metal1", "Metal4", 447.93, 19.3)
+    canvas.vwire("Metal4", 447.8, 19.1, gate_foot[1] + 0.2, 0.4)
+    # kick, SUM and IREF out to their lines
+    canvas.via("Metal1", "Metal4", 453.93, 23.3)
+    riser(453.93, 23.3, LINES["kick"])
+    canvas.via("Metal3", "Metal4", 453.93, LINES["kick"])
+    canvas.via("Metal1", "Metal4", 456.15, 17.2)
+    riser(456.15, 17.2, LINES["SUM"])
+    canvas.via("Metal3", "Metal4", 456.15, LINES["SUM"])
+    canvas.via("Metal1", "Metal4", 456.98, 8.1)
+    riser(456.98, 8.1, LINES["IREF"])
+    canvas.via("Metal3", "Metal4", 456.98, LINES["IREF"])
+    # nor: xnorp1's drain to xnorp2's source
+    canvas.rect("Metal1", 459.85, P_BOTTOM + 4.0, 462.23, P_BOTTOM + 4.3)
+    # EN from its pin at the lower edge
+    canvas.vwire("Metal4", 452.0, 0.0, TRACKS["EN"] + 0.2, WIRE)
+    canvas.via("Metal3", "Metal4", 452.0, TRACKS["EN"])
+    # delayed: track to xdelay's upper head and xdelaycap's line
+    riser(448.9, TRACKS["delayed"], LINES["delayed"])
+    canvas.via("Metal3", "Metal4", 448.9, TRACKS["delayed"])
+    canvas.via("Metal3", "Metal4", 448.9, LINES["delayed"])
+    canvas.place("rppd", {"w": "0.5u", "l": "36u", "b": 0}, 488.3, 5.0)     # xdelay
+    canvas.via("Metal1", "Metal3", 488.55, 4.72)
+    canvas.vwire("Metal3", 488.55, 4.57, TRACKS["enb"] + 0.15, 0.3)
+    canvas.via("Metal1", "Metal3", 488.55, 41.28)
+    canvas.vwire("Metal3", 488.55, LINES["delayed"] - 0.2, 41.43, 0.3)
+    # PULSE and PULSEB out to their risers
+    canvas.via("Metal3", "Metal4", 445.9, TRACKS["PULSE"])
+    canvas.via("Metal3", "Metal4", PULSEB_RISER, TRACKS["PULSEB"])
+
+    # clampbase: xclampoff's drain, xclampon's source, xclamp's base
+    canvas.rect("Metal1", 471.9, 5.85, 472.06, N_TOP - 1.0)
+    canvas.rect("Metal1", 471.9, 5.85, 476.23, 6.15)
+    canvas.rect("Metal1", 476.07, 5.85, 476.23, N_TOP - 2.0)
+    canvas.via("Metal1", "Metal4", 474.0, 6.0)
+    riser(474.0, 6.0, 38.62)
+    canvas.via("Metal1", "Metal4", 474.0, 38.62)
+    # xclamp npn13G2 Nx=10: collector on VB1's line, base to clampbase,
+    # emitter to the VSS riser
+    canvas.place("npn13G2", {"Nx": 10}, 451.0, 39.76)
+    canvas.rect("Metal1", 468.5, 38.5, 474.2, 38.74)
+    canvas.via("Metal1", "Metal3", 460.0, LINES["VB1"])
+    canvas.rect("Metal2", 444.1, 39.25, 450.2, 40.25)
+    canvas.via("Metal1", "Metal2", 444.24, 39.75, columns=2, rows=2, current=0.6)
+
+    # VB1: xclampon's drain and xcharger1's upper head
+    canvas.via("Metal1", "Metal4", 476.98, 8.1)
+    riser(476.98, 8.1, 45.3)
+    canvas.via("Metal3", "Metal4", 476.98, LINES["VB1"])
+    canvas.hwire("Metal4", 476.83, 485.25, 45.3, 0.3)
+    canvas.place("rppd", {"w": "1u", "l": "7u", "b": 0}, 484.6, 38.0)      # xcharger1
+    canvas.via("Metal1", "Metal4", 485.1, 45.28)
+    # charge1: xcharge1's drains to xcharger1's lower head
+    for x in [471.93, 473.49]:
+        canvas.via("Metal1", "Metal2", x, 25.6)
+        canvas.vwire("Metal2", x, 25.5, 31.15, 0.3)
+    canvas.hwire("Metal2", 471.78, 485.25, 31.0, 0.3)
+    canvas.vwire("Metal2", 485.1, 30.85, 37.82, 0.3)
+    canvas.via("Metal1", "Metal2", 485.1, 37.72)
+    # charge3 and VB3 on xcharger3
+    canvas.place("rppd", {"w": "1u", "l": "7.5u", "b": 0}, 482.0, 33.0)    # xcharger3
+    canvas.via("Metal1", "Metal2", 476.93, 25.6)
+    canvas.vwire("Metal2", 476.93, 25.5, 30.3, 0.3)
+    canvas.via("Metal2", "Metal3", 476.93, 30.2)
+    canvas.hwire("Metal3", 476.78, 482.65, 30.2, 0.3)
+    canvas.vwire("Metal3", 482.5, 30.05, 32.82, 0.3)
+    canvas.via("Metal1", "Metal3", 482.5, 32.72)
+    canvas.vwire("Metal3", 482.5, 40.68, LINES["VB3"] + 0.2, 0.3)
+    canvas.via("Metal1", "Metal3", 482.5, 40.78)
+    # RAIL: xdown's drain to a finger of the switch's drain plate
+    canvas.via("Metal1", "Metal4", 479.98, 8.1)
+    riser(479.98, 8.1, LINES["RAIL"])
+    canvas.via("Metal3", "Metal4", 479.98, LINES["RAIL"])
+    canvas.hwire("Metal3", 460.3, 480.18, LINES["RAIL"], WIRE)
+    canvas.rect("Metal3", 460.3, LINES["RAIL"] - 0.2, 461.3, SWITCH_Y)
+
+
+def sleep_capacitors(canvas, nets):
+    """xkick and xdelaycap, and the lines from the left into the logic."""
+    # xkick cap_cmim 48u x 48u: SUM on top, down to the mirror's sum bus;
+    # kick below, out to the right
+    canvas.place("cmim", {"w": "48u", "l": "48u"}, KICK_X, KICK_Y)
+    canvas.rect("TopMetal1", KICK_X - 4.5, 6.5, KICK_X + 0.2, 9.5)
+    canvas.via("Metal3", "TopMetal1", KICK_X - 3.3, 8.0)
+    mirror_x, mirror_y = nets["mirror"]
+    canvas.vwire("Metal3", KICK_X - 3.3, 7.9, mirror_y + PMOS_BUS_Y["sum"] + 0.2, WIRE)
+    canvas.rect("Metal5", KICK_X + 48.5, LINES["kick"] - 2.0, KICK_X + 51.3, LINES["kick"] + 2.0)
+    canvas.via("Metal3", "Metal5", KICK_X + 50.1, LINES["kick"])
+    # xdelaycap cap_cmim 40u x 40u: delayed on top, VSS below to the riser
+    canvas.place("cmim", {"w": "40u", "l": "40u"}, DELAY_X, DELAY_Y)
+    canvas.rect("TopMetal1", DELAY_X + 39.0, LINES["delayed"] - 1.5, DELAY_X + 44.2,
+                LINES["delayed"] + 1.5)
+    canvas.via("Metal3", "TopMetal1", DELAY_X + 43.1, LINES["delayed"])
+    canvas.rect("Metal5", DELAY_X + 40.5, 8.0, BIAS_RIGHT + 1.6, 12.0)
+    canvas.via("Metal1", "Metal5", BIAS_RIGHT + 0.8, 10.0, columns=3, rows=3)
+
+    # lines in on Metal3
+    x_iref = nets["IREF"][1]
+    canvas.vwire("Metal4", x_iref, 18.0, LINES["IREF"] + 0.2, WIRE)
+    canvas.via("Metal3", "Metal4", x_iref, LINES["IREF"])
+    canvas.hwire("Metal3", x_iref - 0.2, 457.18, LINES["IREF"], WIRE)
+    canvas.hwire("Metal3", KICK_X + 49.9, 454.13, LINES["kick"], WIRE)
+    canvas.hwire("Metal3", DELAY_X + 42.9, 488.7, LINES["delayed"], WIRE)
+    for net, bus, end in [("SUM", "sum", 456.35), ("VB1", "VB1", 477.18), ("VB3", "VB3", 482.7)]:
+        assert mirror_y + 2 * PMOS_ROW + PMOS_BUS_Y[bus] == LINES[net]
+        canvas.hwire("Metal3", mirror_x - 0.2, end, LINES[net], WIRE)
+
+
+# ==============================================================================
+# Sleep: RAIL pad
+# ==============================================================================
+
+def rail_pad(canvas):
+    """RAIL's pad for Lpk between Q1's and Q2's rows: xcvddc's top plate
+    meets xcbypb's bottom plate across the rows' 3 um gap, and that plate
+    reaches the pad on a Metal5 finger and TopMetal1. Returns the pad."""
+    # four tabs of 11 TopVia1 each, drawn cut by cut: the via PCell's 1.64 um
+    # pad does not fit. 9 um runs keep Metal5 0.27 um from the supply row's
+    # VSS plates (M5.e; M5.f wants 0.6 past 10 um) and TopMetal1 1.7 um
+    # from xcbypb's plate.
+    plate_top = ROW_SUPPLY_Y + 57.68 - 0.49
+    cut = 194.65
+    for x in [139.0, 152.5, 166.0, 179.5]:
+        check_cuts("Metal5", "TopMetal1", 0, 11, 0, PAD_MA / 4, canvas.absolute(x, cut))
+        for index in range(11):
+            left = x - 4.41 + 0.84 * index
+            canvas.rect("TopVia1", left, cut, left + 0.42, cut + 0.42)
+        canvas.rect("Metal5", x - 4.51, cut - 0.1, x + 4.51, ROW_RF_TOP - 57.68)
+        canvas.rect("TopMetal1", x - 4.83, plate_top - 0.2, x + 4.83, cut + 0.84)
+    canvas.strap("Metal5", 163.5, ROW_RF_TOP - 0.4, 170.9, 263.5, PAD_MA, "RAIL finger to its pad")
+    canvas.via("Metal5", "TopMetal1", 167.2, 259.5, top_columns=7, top_rows=7, current=PAD_MA)
+    canvas.strap("TopMetal1", 163.9, 255.6, 171.7, 273.5, PAD_MA, "RAIL up to its pad")
+    canvas.via("TopMetal1", "TopMetal2", 167.8, 269.5, top2_columns=4, top2_rows=4,
+               current=PAD_MA)
+    canvas.rect("TopMetal2", 163.8, 265.5, 171.8, 273.5)
+    return ("TopMetal2", 167.8, 269.5)
+
+
+# ==============================================================================
+# Sleep: follower on X
+# ==============================================================================
+# xhelper lies under xccpl, beside xcbypb, whose plates are X (top) and RAIL
+# (bottom): its emitters reach the top plate on a TopMetal1 tab from their
+# middle, its collector the bottom plate on Metal5. xhelperoff and xhelperon
+# stand in a column on its left, the PMOS in its own well on RAIL. VB2 and
+# PULSEB come in from the right column between the supply row and the RF
+# capacitors.
+HELPER_X, HELPER_Y = 108.0, 206.0  # xhelper's first emitter, its centre line
+HELPER_MOS_X  = 100.0       # xhelperoff and xhelperon
+HELPER_MA     = 5.5         # at most Q1's current, which X gives while Q2 lags
+PULSEB_LINE   = 195.9       # Metal2, between the capacitor rows' plates
+VB2_LINE      = 195.2       # Metal3
+VB2_RISER     = 399.0       # xcap2's landing up to rb2
+BYPASS_X      = 130.91      # xcbypb's left edge; plates 0.49 in, 0.6 out
+
+
+def helper(canvas):
+    """xhelper npn13G2 Nx=10, xhelperon and xhelperoff (sleep.sp)."""
+    x0, y0 = HELPER_X, HELPER_Y
+    base, collector = canvas.place("npn13G2", {"Nx": 10}, x0, y0).metal1()
+    middle = snap_x(collector)
+
+    # RAIL: collector up to a Metal5 strap onto xcbypb's bottom plate
+    canvas.rect("Metal1", collector.left, collector.bottom, collector.right, y0 + 3.0)
+    canvas.via("Metal1", "Metal5", middle, y0 + 2.6, columns=columns(collector.width() - 0.2),
+               current=HELPER_MA)
+    canvas.strap("Metal5", x0 - 1.0, y0 + 2.0, BYPASS_X + 0.1, y0 + 6.2, HELPER_MA,
+                 "RAIL to xhelper")
+    # X: emitters from their middle up to a tab onto xcbypb's top plate
+    canvas.via("Metal2", "TopMetal1", middle, y0, columns=5, rows=3, top_columns=4,
+               current=HELPER_MA)
+    canvas.strap("TopMetal1", middle - 2.0, y0 - 1.0, BYPASS_X + 1.1, y0 + 1.0, HELPER_MA,
+                 "X to xhelper")
+    # substrate tie under the row, to the VSS grid overhead
+    canvas.place("ptap1", {"w": "10u", "l": "1u"}, x0 + 3.0, y0 - 5.0)
+    canvas.via("Metal1", "TopMetal2", x0 + 8.0, y0 - 4.5, columns=2, rows=2)
+
+    # xhelperoff nmosHV 1u x 0.45u: hbase right, X left, gate below
+    mx = HELPER_MOS_X
+    ny, py = y0 - 2.8, y0 - 0.4
+    canvas.place("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, mx, ny)
+    canvas.rect("GatPoly", mx + 0.34, ny - 1.05, mx + 0.79, ny)
+    canvas.via("GatPoly", "Metal1", mx + 0.565, ny - 0.85)
+    canvas.rect("Metal1", mx - 0.95, ny - 0.93, mx + 0.695, ny - 0.77)
+    canvas.via("Metal1", "Metal2", mx - 0.8, ny - 0.85)
+    # xhelperon pmosHV 4u x 0.4u: hbase right, VB2 left, gate above
+    canvas.place("pmosHV", {"w": "4u", "l": "0.4u", "ng": 1}, mx, py)
+    canvas.rect("GatPoly", mx + 0.34, py + 4.0, mx + 0.74, py + 4.85)
+    canvas.via("GatPoly", "Metal1", mx + 0.54, py + 4.6)
+    canvas.rect("Metal1", mx - 0.95, py + 4.52, mx + 0.67, py + 4.68)
+    canvas.via("Metal1", "Metal2", mx - 0.8, py + 4.6)
+    canvas.rect("ThickGateOx", mx - 0.7, ny - 1.3, mx + 1.8, py + 4.9)
+    # its well on RAIL: a tie above, up to the strap
+    canvas.place("ntap1", {"w": "2u", "l": "1u"}, mx - 0.5, py + 5.4)
+    canvas.rect("NWell", mx - 1.0, py - 0.62, mx + 2.0, py + 6.8)
+    canvas.via("Metal1", "Metal5", mx + 0.5, py + 5.9)
+    canvas.rect("Metal5", mx - 0.5, y0 + 2.0, x0 - 1.0, y0 + 6.2)
+
+    # hbase: both right strips, on to the base bar
+    canvas.rect("Metal1", mx + 0.85, ny + 0.9, mx + 1.06, py + 0.1)
+    canvas.rect("Metal1", mx + 0.85, base.bottom, base.left + 0.05, base.top)
+    # X: xhelperoff's left strip to the emitter bar on Metal2
+    canvas.via("Metal1", "Metal2", mx + 0.15, ny + 0.5)
+    canvas.hwire("Metal2", mx, x0 - 1.45, ny + 0.5, 0.3)
+    canvas.rect("Metal2", x0 - 1.75, ny + 0.35, x0 - 0.9, y0 + 0.77)
+    # VB2: xhelperon's left strip down to its line
+    canvas.via("Metal1", "Metal3", mx + 0.15, py + 2.0)
+    canvas.vwire("Metal3", mx + 0.15, VB2_LINE - 0.15, py + 2.15, 0.3)
+    canvas.hwire("Metal3", mx, VB2_RISER + 0.15, VB2_LINE, 0.3)
+    canvas.via("Metal3", "Metal4", VB2_RISER, VB2_LINE)
+    # PULSEB: both gates down to its line, which rises in the right column
+    canvas.vwire("Metal2", mx - 0.8, PULSEB_LINE - 0.15, py + 4.7, 0.3)
+    canvas.hwire("Metal2", mx - 0.95, PULSEB_RISER + 0.15, PULSEB_LINE, 0.3)
+    canvas.via("Metal2", "Metal4", PULSEB_RISER, PULSEB_LINE)
+    canvas.vwire("Metal4", PULSEB_RISER, TRACKS["PULSEB"] - 0.15, PULSEB_LINE + 0.15, 0.3)
 
 
 # ==============================================================================
@@ -692,15 +1151,15 @@ CHANNEL_RAIL = (255.45, 257.05)
 X_STRAP      = (257.6, 261.6)
 C_PAD_Y      = 274.0            # collector pads above their bands, off the emitters
 VB3_LINE     = (261.5, 263.5)   # Metal3, Q3's base band to xcap3b and xdiode3
-PORTS = ["VDD", "VSS", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VB1", "B1", "E1",
-         "C1", "X", "CP", "B2", "E2", "PK", "C3", "VC3F", "E3", "E3FEED", "RFOUT"]
+PORTS = ["VDD", "VSS", "EN", "RAIL", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VB1", "B1",
+         "E1", "C1", "X", "CP", "B2", "E2", "PK", "C3", "VC3F", "E3", "E3FEED", "RFOUT"]
 
 # side, top plate, bottom plate, left edge
 RF_CAPS = [
     (57.68, "X", "VSS", 9.0),           # xcbypa (stack.sp)
     (15.24, "B1", "E1", 70.68),         # xcbe
     (36.99, "C1", "CP", 89.92),         # xccpl
-    (57.68, "X", "VSS", 130.91),        # xcbypb
+    (57.68, "X", "RAIL", 130.91),       # xcbypb
     (57.68, "C2", "E3", 192.59),        # xcc3a (buffer.sp)
     (57.68, "C2", "E3", 254.27),        # xcc3b
     (57.88, "C3", "RFOUT", 315.95),     # xcout
@@ -827,9 +1286,10 @@ def rf_row(canvas):
 
 
 def supply_grid(canvas, pmos_left):
-    """VDD and VSS on TopMetal2: two combs that never cross. VSS comes down
-    the left edge to the DAC and across the RF row to re3's star; VDD comes
-    down the right edge to the PMOS mirror and across the supply row."""
+    """VDD, RAIL and VSS on TopMetal2: combs that never cross. VSS comes
+    down the left edge to the DAC and across the RF row to re3's star; VDD
+    comes down the right edge to the PMOS mirror and the rail switch's
+    sources; RAIL leaves the switch's drains across the supply row."""
     # TopMetal2 wider than 30 um needs slits (Slt.c), so the wide straps are
     # pairs of 17 to 25 um with 5 um between them (TM2 wide spacing).
     # VSS: left spine, DAC, RF row and re3's corner (5 mA, 8 um and more)
@@ -839,12 +1299,17 @@ def supply_grid(canvas, pmos_left):
     for y1, y2 in [(198.0, 221.5), (226.5, 250.0)]:
         canvas.strap("TopMetal2", 0.0, y1, 440.0, y2, 5.0, "VSS over the RF row")
     canvas.strap("TopMetal2", 418.0, 198.0, 446.0, 258.0, 5.0, "VSS to re3's star")
-    # VDD: right spine, mirror and divider, supply row (5.3 mA, 20 um and more)
-    canvas.strap("TopMetal2", 470.0, 2.0, 490.0, 192.0, 0.5, "VDD spine")
+    # VDD: right spine over the switch's sources, mirror (11.2 mA, 20 um)
+    canvas.strap("TopMetal2", 470.0, 2.0, 490.0, SWITCH_Y + switch_length() + 2.8,
+                 SWITCH_MA + 0.5, "VDD spine")
     for y1, y2 in [(2.0, 19.0), (24.0, 42.0)]:
         canvas.strap("TopMetal2", pmos_left, y1, 490.0, y2, 0.5, "VDD over the mirror")
+    # RAIL: over the switch's drains and xrfeed, then across the supply row
+    # to the decoupling and the pad's link (5 um from the spine, TM2.bR)
+    canvas.strap("TopMetal2", 447.0, SWITCH_Y - 2.0, 465.0, 192.0, SWITCH_MA,
+                 "RAIL over the switch")
     for y1, y2 in [(138.5, 161.5), (166.5, 192.0)]:
-        canvas.strap("TopMetal2", 14.0, y1, 490.0, y2, 4.8, "VDD over the supply row")
+        canvas.strap("TopMetal2", 14.0, y1, 465.0, y2, PAD_MA, "RAIL over the supply row")
     # left edge's Metal1 to the VSS spine
     for y in [60.0, 140.0, 200.0, 250.0]:
         canvas.via("Metal1", "TopMetal2", 1.8, y, columns=2, rows=2)
@@ -856,13 +1321,13 @@ def core(canvas):
     for port in ["IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]:
         labels[port] = [nets[port]]
 
-    # supply row, tabs down: VDD decoupling, then VC3F's next to xrfeed
+    # supply row, tabs down: RAIL decoupling, then VC3F's next to xrfeed
     supply = canvas.frame(9.0, ROW_SUPPLY_Y)
     supply_points, _ = cap_row(supply, [
-        (57.68, "VDD", "VSS"),          # xcvdda (lna_core.sp)
-        (57.68, "VDD", "VSS"),          # xcvddb
-        (57.68, "VDD", "VSS"),          # xcvddc
-        (57.68, "VDD", "VSS"),          # xcvddd
+        (57.68, "RAIL", "VSS"),         # xcvdda (lna_core.sp)
+        (57.68, "RAIL", "VSS"),         # xcvddb
+        (57.68, "RAIL", "VSS"),         # xcvddc, the pad's link above it
+        (57.68, "RAIL", "VSS"),         # xcvddd
         (57.68, "VC3F", "VSS"),         # xcvc3a (buffer.sp)
         (57.68, "VC3F", "VSS"),         # xcvc3b
         (57.68, "VC3F", "VSS")], drop_y=-5.0)  # xcvc3c
@@ -871,7 +1336,8 @@ def core(canvas):
     middle_y = 150.0
     for index in range(4):
         x = snap(9.0 + index * 61.68 + 57.68 / 2)
-        canvas.via("TopMetal1", "TopMetal2", x, middle_y, top2_columns=3, top2_rows=3)
+        canvas.via("TopMetal1", "TopMetal2", x, middle_y, top2_columns=7, top2_rows=7,
+                   current=PAD_MA if index == 2 else None)
     # VC3F plates joined on TopMetal1, on to xrfeed and up to xcvc3d
     for x in [312.5, 374.18]:
         canvas.strap("TopMetal1", x, 150.0, x + 5.8, 180.0, 4.8, "VC3F between plates")
@@ -892,10 +1358,25 @@ def core(canvas):
         x, y = points[net]
         return x, RF_Y + y
 
+    # ---- sleep: rail switch, logic, RAIL's pad ---------------------------------
+    gate_foot = rail_switch(canvas)
+    canvas.strap("Metal5", nets["RAIL"][0] - 1.5, nets["RAIL"][1] - 2.0, SWITCH_X - 40.0,
+                 nets["RAIL"][1] + 2.0, 0.1, "RAIL to xcap2, the divider")
+    sleep_capacitors(canvas, nets)
+    sleep_logic(canvas, gate_foot)
+    labels["RAIL"] = [rail_pad(canvas)]
+    helper(canvas)
+    labels["EN"] = [("Metal4", 452.0, 0.5)]
+    # PULSE up the right column to xshort3, clear of the star's stack
+    x, y = at(buffer_points, "PULSE")
+    canvas.vwire("Metal4", 445.9, TRACKS["PULSE"] - 0.15, 251.15, 0.3)
+    canvas.hwire("Metal4", 445.75, x + 0.15, 251.0, 0.3)
+    canvas.vwire("Metal4", x, 250.85, y + 0.15, 0.3)
+
     # ---- TopMetal2 grid and its labels, where each current enters ---------------
     pmos_left = nets["VDD"][1] - 66.5
     supply_grid(canvas, pmos_left)
-    labels["VDD"] = [("TopMetal2",) + feed_points["VDD"], nets["VDD"]]
+    labels["VDD"] = [("TopMetal2", 480.0, 100.0), nets["VDD"]]
     labels["VSS"] = [ports["VSS"], buffer_points["VSS"], nets["VSS"]]
     labels["PK"] = [stack_points["PK"]]
     labels["E3FEED"] = [buffer_points["E3FEED"]]
@@ -916,14 +1397,14 @@ def core(canvas):
     canvas.rect("Metal3", 371.0, VB3_LINE[0], x + 0.2, VB3_LINE[1])
     canvas.vwire("Metal3", x, VB3_LINE[0], y, WIRE)
     # VB2: xcap2's landing up to the strip, then on Metal3 to rb2
-    x = 399.0
+    x = VB2_RISER
     canvas.vwire("Metal4", x, BIAS_CAP_Y + LANDING_Y, RF_Y + VB2_Y + 0.2, WIRE)
     canvas.via("Metal3", "Metal4", x, RF_Y + VB2_Y)
     x_rb2, _ = stack_points["VB2"]
     canvas.hwire("Metal3", x_rb2 - 0.2, x + 0.2, RF_Y + VB2_Y, WIRE)
-    # VDD riser for xfloortop, from the bias strip's Metal3 line
-    canvas.vwire("Metal4", 300.0, BIAS_CAP_Y + LANDING_Y - 4.2, 124.5, WIRE)
-    canvas.via("Metal3", "Metal4", 300.0, BIAS_CAP_Y + LANDING_Y - 4.0)
+    # RAIL riser for xfloortop, from the bias strip's Metal3 line
+    canvas.vwire("Metal4", FLOOR_RISER_X, BIAS_CAP_Y + LANDING_Y - 4.2, 124.5, WIRE)
+    canvas.via("Metal3", "Metal4", FLOOR_RISER_X, BIAS_CAP_Y + LANDING_Y - 4.0)
 
     # FLOOR: reference over the bias capacitors up to the floor devices' bases
     x1, y1 = floor_reference(canvas)

@@ -9,10 +9,11 @@ with a cap_cmim bypass holding the node between them at AC ground. A
 shunt-peaked load and a common-base buffer Q3 deliver the current into the
 50 ohm mixer input; Q3's emitter reaches its bias resistor through a coil,
 and two floor devices keep Q3's collector feed on when its bias is low or
-absent. A bias mirror with a 4-bit sg13_hv current DAC sets all three
-stages from a 100 uA bench reference, and a Python production procedure
-picks the trim code. The core is drawn from the kit's KLayout PCells and
-every bench simulates it extracted.
+absent. An EN pin puts the amplifier to sleep at nanoamps and wakes it in
+under 100 ns, for duty-cycled reception. A bias mirror with a 4-bit
+sg13_hv current DAC sets all three stages from a 100 uA bench reference,
+and a Python production procedure picks the trim code. The core is drawn
+from the kit's KLayout PCells and every bench simulates it extracted.
 
 ## 1. Block diagram
 
@@ -21,14 +22,18 @@ every bench simulates it extracted.
  port --+--coil--||--+---coil---Q1 C--Lc1--+--Le2--E Q2 C--+---||---E Q3 C--||--+ 50 ohm
         |            |          E          |         B     |        |    Lc3
        60 fF    L2 || C2        Le        Cbyp     Ls2     Rpk+Lpk  Le3  to VC3F
-                (L2 to VB1)                         Ccpl    to VDD   |    (rppd from VDD,
-                                                    from Q1 C       E3FEED  floor devices)
-        IREF, TRIM[3:0] --> bias mirror and DAC --> VB1, VB2, VB3
+                (L2 to VB1)            (to VSS    Ccpl    to RAIL  |    (rppd from RAIL,
+                                        and RAIL)  from Q1 C       E3FEED  floor devices)
+        IREF, TRIM[3:0] --> bias mirror and DAC --> VB1, VB2 (divider of RAIL), VB3
+        EN --> sleep block: VDD --switch--> RAIL; IREF line and mirror off; wake-up pulse
 ```
 
 The drawn core `lna_core` holds Q1, Q2, Q3, the floor devices, their
-cap_cmim and rppd parts, the bias mirror and the DAC. The ten coils, the
-ladder's two capacitors and the pad stay outside it as bench models.
+cap_cmim and rppd parts, the bias mirror, the DAC and the sleep block. RAIL
+is VDD behind a switch that EN opens: the stack (through Lpk), Q3's feed,
+the floor reference and the VB2 divider hang on it, so that asleep every
+collector sits near its emitter. The ten coils, the ladder's two
+capacitors and the pad stay outside it as bench models.
 
 | Block | File |
 |---|---|
@@ -36,6 +41,7 @@ ladder's two capacitors and the pad stay outside it as bench models.
 | Current-reused stack | circuit/stack.sp |
 | Common-base buffer and feed floor | circuit/buffer.sp |
 | Bias mirror and trim DAC | circuit/bias.sp |
+| Sleep mode: rail switch, bias off, wake-up pulse | circuit/sleep.sp |
 | Drawn core | circuit/lna_core.sp, layout/lna_core.py |
 | Top cell `lna` | circuit/lna.sp |
 | Coil (Q of 10) and pad models | models/coil.sp, models/pad.sp |
@@ -43,6 +49,7 @@ ladder's two capacitors and the pad stay outside it as bench models.
 | Trim procedure, measurements and model fit | pufstacklna/ |
 | Behavioural model (Verilog-A) | models/lna.va |
 | Own layout rules (LU.b, wide-line spacing) | pufstacklna/layout_rules.py |
+| LEF abstract of the core (built, not committed) | pufstacklna/lef.py |
 | Device tables | tables/, doc/hbt_tables.png |
 
 ## 2. Results
@@ -152,7 +159,7 @@ doc/extraction.rst. The picture, with the TopMetal2 grid, comes from
 | `make model` | build/models/lna.osdi from models/lna.va, by OpenVAF |
 | `make model-fit`, `make two-tone`, `make trim-sweep` | the model bench at the four corners, then the model alone: S-parameters against the transistors, the two-tone sweep and the trim-code sweep, with records in build/sweeps and the plots doc/model_fit.png, doc/two_tone.png and doc/trim_sweep.png, outside CI |
 | `make two-tone-transistors` | the transistors' own two-tone sweep at 4 GHz at tt and slow_cold (records/records.toml), outside CI |
-| `make crossings` | every bench once at the five crossings of crossings/crossings.toml, outside CI |
+| `make crossings` | every bench once at the six crossings of crossings/crossings.toml, outside CI |
 | `make rc-record` | every bench at the four CI corners, with the trim rows' mismatch samples, on the `rc` extraction (extraction/rc.toml) and on the capacitance-only one, and doc/extraction.rst from both, outside CI; four to five hours on eight cores, and a stopped record keeps each bench it finished |
 
 On a fresh machine `make` and `make test` set themselves up: the Makefile
