@@ -35,6 +35,7 @@ print power_mw
 * ------------------------------------------------------------------------------
 alter @vsup[pwl] = [ 0 0 100n $&supply ]
 alter @iref[pwl] = [ 0 0 100n 100u ]
+alter @ven[pwl] = [ 0 0 100n $&supply ]
 alter @vtrim0[pwl] = [ 0 0 150n 0 150.1n $&level0 ]
 alter @vtrim1[pwl] = [ 0 0 150n 0 150.1n $&level1 ]
 alter @vtrim2[pwl] = [ 0 0 150n 0 150.1n $&level2 ]

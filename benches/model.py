@@ -73,14 +73,15 @@ def emf(dbm):
 
 
 def code_lines(code, vdd):
-    """Trim pins at code, as DC and as flat PWL; supply and IREF flat."""
+    """Trim pins at code, as DC and as flat PWL; supply, IREF and EN flat."""
     lines = []
     for bit in range(4):
         level = vdd if (code >> bit) & 1 else 0.0
         lines += [f"alter vtrim{bit} dc = {level}",
                   f"alter @vtrim{bit}[pwl] = [ 0 {level} 1 {level} ]"]
     lines += [f"alter @vsup[pwl] = [ 0 {vdd} 1 {vdd} ]",
-              "alter @iref[pwl] = [ 0 100u 1 100u ]"]
+              "alter @iref[pwl] = [ 0 100u 1 100u ]",
+              f"alter @ven[pwl] = [ 0 {vdd} 1 {vdd} ]"]
     return lines
 
 

@@ -3,10 +3,10 @@
 * ==============================================================================
 * A control fragment after code_sweep.inc. pufstacklna.trim picks the code
 * from readings.txt and hands it over as a raw file. ngspice runs in the
-* bench's own folder, so the package is found from the project root. The trim sources then
-* hold that code, and the supply and IREF their full values, both as DC and
-* as flat PWL, so that a later transient starts settled. A rejected reading
-* stops the run.
+* bench's own folder, so the package is found from the project root. The
+* trim sources then hold that code, and the supply, IREF and EN their full
+* values, both as DC and as flat PWL, so that a later transient starts
+* settled and awake. A rejected reading stops the run.
 
 let current_code8_ma = current8*1e3
 print current_code8_ma
@@ -38,3 +38,4 @@ alter @vtrim3[pwl] = [ 0 $&level3 1 $&level3 ]
 let supply = tran1.supply
 alter @vsup[pwl] = [ 0 $&supply 1 $&supply ]
 alter @iref[pwl] = [ 0 100u 1 100u ]
+alter @ven[pwl] = [ 0 $&supply 1 $&supply ]

@@ -3,7 +3,7 @@
 * ==============================================================================
 * EN high: awake. Asleep RAIL sits at VSS, so every collector sits near its
 * emitter; IREF's line and the PMOS mirror are off. As EN rises, a charge
-* kick puts SUM near its level, and a pulse of about 40 ns charges VB1 and
+* kick puts SUM near its level, and a pulse of about 45 ns charges VB1 and
 * VB3 from VDD with ten more diodes on VB1, so that Q1 comes on near its
 * current and not above it, while a follower holds X until Q2 answers.
 
@@ -25,7 +25,7 @@ xdown      RAIL enb VSS VSS      sg13_hv_nmos w=2u l=0.45u ng=1
 * ------------------------------------------------------------------------------
 xinvp      enb EN VDD VDD        sg13_hv_pmos w=2u l=0.4u ng=1
 xinvn      enb EN VSS VSS        sg13_hv_nmos w=1u l=0.45u ng=1
-* IREF line to VSS: DAC off; a flowing IREF reads 0.2 V at most
+* IREF line to VSS: DAC off; a flowing IREF reads about 0.2 V
 xiref      IREF enb VSS VSS      sg13_hv_nmos w=2u l=0.45u ng=1
 * mirror gate to VDD
 xsumup     SUM EN VDD VDD        sg13_hv_pmos w=2u l=0.4u ng=1
@@ -43,7 +43,7 @@ xkick      SUM kick              cap_cmim w=48u l=48u
 * ------------------------------------------------------------------------------
 * Wake-up pulse: EN high and EN delayed still low
 * ------------------------------------------------------------------------------
-* 19k into 2.4 pF, about 40 ns
+* 19k into 2.4 pF, about 45 ns
 xdelay     enb delayed VSS       rppd w=0.5u l=36u b=0
 xdelaycap  delayed VSS           cap_cmim w=40u l=40u
 xendp      ended delayed VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1

@@ -477,7 +477,10 @@ centre, Q2, Q3, the two floor devices, re3, and VB3's reference on one
 star point with re3. The RF capacitors lie in a row under the devices they
 serve, the supply row (VDD and VC3F decoupling) under them, the bias
 capacitors under that, and the bias strip (DAC and PMOS mirror) at the
-bottom. xrfeed stands in a column at the right edge beside the VDD spine.
+bottom. xrfeed stands in a column at the right edge beside the VDD spine,
+with the rail switch below it and the sleep block's logic under the
+switch; the follower that holds X during the wake-up pulse sits beside
+X's bypass capacitors.
 
 Each band of an npn row is fed at its centre from a port pad on TopMetal2,
 where the coil lands, so that no band carries more than half its row's
@@ -535,6 +538,15 @@ they are drawn (layout/lna_core.py).
      - 0.22 mA
      - their own Metal1 and stack to the VSS pin beside E1's pad, with Q1's
        emitter return
+   * - VDD through the rail switch to RAIL
+     - 10.7 mA
+     - three pmosHV instances of 36 and 37 fingers of 40 um under the VDD
+       spine, each strip doubled on Metal2, sources and drains on 19.7 um
+       of Metal3 and eight stacks a side to TopMetal2; RAIL on TopMetal2
+       over the switch and over the supply row (18 to 25.5 um), and on to
+       its pad on Metal5 and TopMetal1. Extracted with resistance, the
+       wires from VDD's grid through the switch to RAIL's capacitors add
+       0.3 ohm to the switch's 2.5 ohm
 
 The core passes the kit's DRC and LVS, and the project's own LU.b and
 wide-line rules (``make rules``). Its analog configuration,
@@ -542,14 +554,58 @@ signoff/lna_core.toml, extracts it with wire resistance as well as
 capacitance and holds the core's gain at 6 GHz at code 8 to 8 dB at the
 four CI corners (section 4); every other bench simulates the
 capacitance-only extraction. The core's ports are those of
-circuit/lna_core.sp: VDD, VSS, IREF, TRIM0 to TRIM3, and the coil and
-ladder terminals VB1, B1, E1, C1, X, CP, B2, E2, PK, C3, VC3F, E3, E3FEED
-and RFOUT. No extraction here gives inductance, so every bench carries each
+circuit/lna_core.sp: VDD, VSS, EN, IREF, TRIM0 to TRIM3, RAIL, and the coil
+and ladder terminals VB1, B1, E1, C1, X, CP, B2, E2, PK, C3, VC3F, E3,
+E3FEED and RFOUT. No extraction here gives inductance, so every bench carries each
 RF strap's partial inductance from its drawn length and width as a bench
 model, models/straps.sp, written by models/straps.py; each coil is drawn as
 its tuned value less its straps. Every placed strap is under 10% of its
 coil (the largest, X's, is 7.0% of Lc1). The picture comes from
 ``make layout-plot``.
+
+``make layout`` also writes the core's LEF abstract,
+build/gds/lna_core.lef, from the built GDS (pufstacklna/lef.py): the cell's
+size, 490.0 by 278.3 um, each pin on its own net's metal where its label
+is, and every other metal under OBS; signoff's lef check passes on it. The
+table below gives the pins of that LEF, in um from the cell's lower left
+corner; the supplies are the TopMetal2 combs of the grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 40
+
+   * - Pin
+     - Layer
+     - Extent
+   * - VDD
+     - TopMetal2
+     - right spine and the straps over the PMOS mirror, (255.9, 1.05) to
+       (490.0, 146.3)
+   * - VSS
+     - TopMetal2
+     - left spine and the RF row's comb, (0.0, 2.0) to (446.0, 261.6)
+   * - EN
+     - Metal4
+     - (451.8, 0.0) to (452.2, 13.8), bottom edge
+   * - IREF, TRIM3, TRIM2, TRIM1, TRIM0
+     - Metal4
+     - 0.4 um wide at x 247.7, 248.7, 249.7, 250.7 and 251.7, from the
+       bottom edge up to y 21.6 to 26.8
+   * - VB1
+     - TopMetal2
+     - (42.5, 85.5) to (208.5, 93.5)
+   * - B1, E1, C1, X, CP
+     - TopMetal2
+     - pads of 8 um (X 5 um) along the top edge from x 70 to 125
+   * - RAIL
+     - TopMetal2
+     - (163.8, 265.5) to (171.8, 273.5), where Lpk returns
+   * - B2, E2, PK
+     - TopMetal2
+     - pads from x 223.7 to 254.0 on the top edge
+   * - E3, C3, RFOUT, VC3F, E3FEED
+     - TopMetal2
+     - pads from x 343 to 426 on the top edge
 
 .. image:: layout.png
 
@@ -605,3 +661,64 @@ true only well below compression; on the transistors the products leave
 the slope-3 line above about -22.5 dBm per tone, where the two tones'
 peak current approaches Q3's bias (section 5). Its noise, input and output
 admittances and cubic term are those of the fitted code at every code.
+
+9. Sleep mode
+=============
+
+9.1 Function
+------------
+
+EN high wakes the amplifier; EN low puts it to sleep for duty-cycled
+reception. Asleep, a PMOS switch of 4400 um (xrail) opens between VDD and
+RAIL, and an NMOS pulls RAIL to VSS. RAIL carries every branch of the signal
+path: the stack through Lpk, Q3's feed through xrfeed, the floor reference
+and the VB2 divider; with no current, each collector then sits near its
+emitter. The IREF line is pulled to VSS, which turns off the DAC and its
+input diode, and the PMOS mirror's gate SUM is pulled to VDD, which turns
+off the mirror and lets VB1 and VB3 discharge through their reference
+diodes. No device sits in series with Q1's base or emitter, and the trim
+pins keep their code in both states. The switches and inverters are
+sg13_hv devices in circuit/sleep.sp; there is no synthesised logic. Awake,
+the switch drops 26 mV with 10.7 mA of core current at slow_hot on the
+schematic, and every row of section 4 holds with EN high.
+
+The system removes IREF with EN low and restores it with EN high. A
+reference left flowing asleep runs into the IREF line's pull-down, so the
+pin stays within the supply: @IREFPIN@.
+
+9.2 Waking
+----------
+
+As EN rises, RAIL comes up in about 5 ns; one of X's two bypass capacitors
+and VB2's capacitor return to RAIL, so that X follows it at half its step
+and VB2 at all of it. A capacitor of 3.5 pF, driven from an inverter, kicks
+SUM down by charge to near its level, and the DAC takes it the rest of the
+way. A pulse of about 45 ns (EN high and EN delayed by an rppd and a
+cap_cmim still low) charges VB1 and VB3 from VDD through rppd resistors.
+While it lasts, ten more diodes sit on VB1 and VB3 is held at one VBE, so
+that Q1 comes on below its current and reaches it from the mirror after
+the pulse, and a follower from VB2 holds X until Q2's base has caught up.
+Wake-up is read from the EN-low operating point, the limit of a long sleep,
+and 10 us after EN fell, at code 0 and at the trimmed code; the first wake
+after a power-up with EN low has its own row. Sleeps between 10 us and the
+operating point, and sleeps shorter than 10 us, were not run.
+
+9.3 Figures
+-----------
+
+The table below gives the sleep mode's rows, from @RUN@; the wake and
+sleep benches simulate the capacitance-only extraction. The crossing at
+ff, 1.89 V and 85 C, the worst for leakage, ran outside CI
+(doc/crossings.rst, section 4).
+
+@TABLE@
+
+9.4 Average power
+-----------------
+
+Duty-cycled, the amplifier draws its supply power while awake and its
+sleep current between windows. With each window lengthened by 100 ns for
+the wake-up, the average at tt is @AVG1@ at 1% duty (a 10 us window every
+1 ms) and @AVG01@ at 0.1% (every 10 ms), from the supply power at code 8
+(@POWER@, IREF included) and the sleep current with IREF removed
+(@SLEEPTT@), both from the CI run above.

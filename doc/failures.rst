@@ -473,3 +473,19 @@ and the options in benches/stability.sp and benches/model.py are gone.
 The first 10 us wake-up run held its tone from the start; the truncation
 error then kept the step near a picosecond through the whole sleep and the
 run did not end in 6 minutes. The tone now starts at EN's rising edge.
+
+6.7 Tone runs that started asleep
+---------------------------------
+
+The fixture drives EN like the supply, from 0 V up to VDD in 100 ns. The
+benches that hold the supply flat after the code sweep (trim_select.inc)
+and the model bench's transistor decks did not hold EN as well, so their
+transients started from an EN-low operating point and stayed asleep
+through 10 and 20 ns runs: the compression and vce tone runs and the
+model's two-tone read an amplifier that was off. Every row still passed,
+with a gain change of 0.01 dB at every corner and a transistor IIP3 of
+4.2 to 7.8 dBm; the planted Le2 fault, which must fail the IIP3 row, then
+passed it, and CI failed on that fault. trim_select.inc and the model
+bench's decks now hold EN at VDD with the supply, the function bench ramps
+it with the supply, and a test of the model bench's deck lines checks for
+it (tests/test_model_bench.py).

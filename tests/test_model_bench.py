@@ -74,6 +74,8 @@ def test_code_lines_hold_the_pwl_too():
     assert "alter @vtrim0[pwl] = [ 0 1.8 1 1.8 ]" in lines
     assert "alter @vtrim1[pwl] = [ 0 0.0 1 0.0 ]" in lines
     assert "alter @vsup[pwl] = [ 0 1.8 1 1.8 ]" in lines
+    # EN held high, or a transient starts asleep
+    assert "alter @ven[pwl] = [ 0 1.8 1 1.8 ]" in lines
 
 
 # ------------------------------------------------------------------------------

@@ -35,6 +35,20 @@ the floor reference and the VB2 divider hang on it, so that asleep every
 collector sits near its emitter. The ten coils, the ladder's two
 capacitors and the pad stay outside it as bench models.
 
+The top cell `lna` has the pins below; the core adds the coil and ladder
+terminals and RAIL (datasheet section 7).
+
+| Pin | Type | Function |
+|---|---|---|
+| RFIN | RF input | antenna side of the input ladder, behind the 60 fF pad |
+| RFOUT | RF output | signal current into the mixer's 50 ohm input |
+| VDD, VSS | supply, ground | 1.71 to 1.89 V |
+| EN | input | high awake, low asleep; CMOS levels at VDD, driven at all times |
+| IREF | input | 100 uA reference, removed by the system with EN low |
+| TRIM0 to TRIM3 | input | trim code, TRIM3 most significant, held in both states of EN |
+
+The blocks and their files are listed below.
+
 | Block | File |
 |---|---|
 | Input ladder | circuit/match.sp |
@@ -56,36 +70,41 @@ capacitors and the pad stay outside it as bench models.
 
 The figures below come from the CI run of `signoff run` on each
 configuration in signoff/, in a fresh clone with an empty HOME
-(2026-12-25), on the redrawn core: the capacitance-only extraction for
-every bench of signoff/pufstacklna.toml, with each RF strap's inductance
-from models/straps.sp, and the extraction with wire resistance (`rc`) for
-the core's own row. Each RF bench runs at the code that the trim procedure
-picks for the corner (code 8, and 7 at fast_cold); power is taken at the
-nominal code 8. The worst column is the worst of tt, slow_cold, slow_hot
-and fast_cold; rows marked 1.89 V run at that supply at every corner.
+(2026-12-25), on the core with its sleep mode: the capacitance-only
+extraction for every bench of signoff/pufstacklna.toml, with each RF strap's
+inductance from models/straps.sp, and the extraction with wire resistance
+(`rc`) for the core's own row. Each RF bench runs at the code that the trim
+procedure picks for the corner (code 8; 9 at slow_hot, 7 at fast_cold);
+power is taken at the nominal code 8. EN is high except in the sleep and
+wake benches. The worst column is the worst of tt, slow_cold, slow_hot and
+fast_cold; rows marked 1.89 V run at that supply at every corner.
 
 | Figure | Bench | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | sparam | 8 dB or more | 11.55 dB | 9.31 dB, slow_hot |
-| S21 at 6 GHz | sparam | | 12.64 dB | 11.08 dB, slow_hot |
-| S11, greatest over the band | sparam | -7 dB or less | -9.20 dB | -8.34 dB, fast_cold |
-| S22, greatest over the band (printed) | sparam | | -0.61 dB | -0.61 dB |
-| Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 2.97 dB | 4.12 dB, slow_hot (stretch missed) |
-| Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 2.47 | 1.82, fast_cold |
+| S21, least from 3.1 to 10.6 GHz | sparam | 8 dB or more | 12.16 dB | 10.18 dB, slow_hot |
+| S11, greatest over the band | sparam | -7 dB or less | -9.30 dB | -8.46 dB, fast_cold |
+| Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 2.98 dB | 4.09 dB, slow_hot (stretch missed) |
+| Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 2.49 | 1.83, fast_cold |
 | \|delta\|, greatest, 0.1 to 20 GHz, 16 codes | stability | less than 1 | 0.968 | 0.969, fast_cold |
-| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.01 dB | 0.06 dB, slow_cold |
+| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.01 dB | 0.01 dB |
 | Largest npn13G2 VCE at 1.89 V: trimmed code, codes 0 and 15 with -18 dBm, IREF absent | vce | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
 | Largest npn13G2 VCE over power-up at 1.89 V (project row) | function | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
-| Largest forward VBC, -18 dBm (project row) | vce | 0.3 V or less | 0.05 V | 0.25 V, slow_cold |
-| 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 12.37 dB | 10.78 dB, slow_hot |
-| Core current after power-up against the code sweep's (project row) | function | within 1% | -0.01% | -0.06%, slow_cold |
-| Supply power at code 8, IREF included | function | 22 mW or less | 20.13 mW | (tt only) |
-| Core current error after trim, 10 mismatch samples | trim | 5% or less | 1.92% | 2.06%, slow_cold |
-| Largest DAC step, 10 mismatch samples | trim | 7% or less | 4.60% | 4.60%, tt |
-| Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | | 0.94 to 1.16 |
-| Model S21 at 6 GHz against the transistors, codes 4 and 12 (not fitted) | model | 1 dB or less | 0.106 dB | 0.246 dB, fast_cold |
-| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | -4.14 dBm | -5.82 dBm, slow_hot (stretch missed) |
-| Core gain at 6 GHz, code 8, `rc` extraction (lna_core) | core | 8 dB or more | 11.92 dB | 10.36 dB, slow_hot |
+| Largest forward VBC, -18 dBm (project row) | vce | 0.3 V or less | 0.09 V | 0.18 V, slow_hot |
+| 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 12.47 dB | 11.04 dB, slow_hot |
+| Core current after power-up against the code sweep's (project row) | function | within 1% | +0.11% | +0.26%, slow_hot |
+| Supply power at code 8, IREF included | function | 22 mW or less | 20.08 mW | (tt only) |
+| Core current error after trim, 10 mismatch samples | trim | 5% or less | 1.72% | 2.08%, slow_hot |
+| Largest DAC step, 10 mismatch samples | trim | 7% or less | 4.39% | 4.39%, tt |
+| Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | 0.97 to 1.06 | 0.94 to 1.07 |
+| Model S21 at 6 GHz against the transistors, codes 4 and 12 (not fitted) | model | 1 dB or less | 0.100 dB | 0.231 dB, fast_cold |
+| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | 5.44 dBm | 4.25 dBm, slow_cold |
+| Sleep current, VDD and IREF pins, EN low, IREF removed (project rows) | sleep | 2 uA or less; 1 uA at tt | 2.5 nA | 7.3 nA, slow_hot |
+| IREF pin's headroom below VDD, EN low, IREF flowing (project row) | sleep | 0 V or more | 1.67 V | 1.50 V, slow_hot |
+| Largest npn13G2 VCE at 1.89 V asleep and through both EN edges (project row) | sleep | 1.5 V or less | 1.35 V | 1.38 V, slow_cold |
+| Wake-up to the 6 GHz gain within 1 dB, codes 0 and trimmed, long sleep and 10 us (project row) | wake | 100 ns or less | 44.2 ns | 60.2 ns, slow_hot |
+| Core current 200 ns after EN against the code sweep's (project row) | wake | within 1% | +0.06% | -0.37%, slow_cold |
+| First wake after power-up with EN low (project row) | wake | 400 ns or less | 43.8 ns | 52.8 ns, slow_hot |
+| Core gain at 6 GHz, code 8, `rc` extraction (lna_core) | core | 8 dB or more | 12.08 dB | 10.49 dB, slow_hot |
 
 The datasheet, doc/datasheet.rst, gives every figure with its limit and
 its run, the curves at each corner, the trim procedure, the layout and the
@@ -94,7 +113,9 @@ model.
 The record of both extractions, doc/extraction.rst, ran every bench once
 at the same four corners on the capacitance-only extraction (`c`) and on
 the one with wire resistance (`rc`), outside CI (`make rc-record`,
-2026-12-25). The table below gives the rows that wire resistance moves
+2026-12-25), on the redrawn core before its sleep mode; it has not been run
+again on the core with its sleep mode, where only the core's gain row runs
+on `rc` (CI, above). The table below gives the rows that wire resistance moves
 most, each as its worst figure on each extraction and its largest change.
 
 | Figure | Limit | c | rc | Largest change, c to rc |
@@ -108,14 +129,15 @@ most, each as its worst figure on each extraction and its largest change.
 | Core current error after trim | 5% or less | 2.06% | 2.23% | 1.36 points, fast_cold |
 | Untrimmed core current at code 8 over target | 0.80 to 1.35 | 0.938 to 1.160 | 0.927 to 1.146 | -0.013 |
 
-Every row is met on both extractions. The stretch noise-figure row misses
-on both at slow_hot; the IIP3 stretch row misses on `c` and is met on
-`rc`. S21, the noise figure and the trimmed current move by more than the
-0.3 dB and 1% aimed for; doc/design_review.rst, finding 27, names the wires
-that cost them. The crossings of doc/crossings.rst
-were run on the first drawn core and not again on the redrawn one. The
-curves below come from `make plots` (sparam and noise benches at the four
-corners, redrawn core, capacitance only, trimmed code).
+In that record every row is met on both extractions. The stretch
+noise-figure row missed on both at slow_hot; the IIP3 stretch row missed on
+`c` and was met on `rc`. S21, the noise figure and the trimmed current moved
+by more than the 0.3 dB and 1% aimed for; doc/design_review.rst, finding
+27, names the wires that cost them. The crossings of doc/crossings.rst were
+run on the first drawn core, and only the new crossing at ff, 1.89 V and
+85 C on the core with its sleep mode. The curves below come from `make
+plots` (sparam and noise benches at the four corners, redrawn core before
+its sleep mode, capacitance only, trimmed code).
 
 ![S21, S11, S22 and noise figure at the corners](doc/curves_corners.png)
 
@@ -132,10 +154,16 @@ current, and the script refuses one above the kit's density limits;
 order, each npn row's bands fed at their centres from TopMetal2 port pads
 where the coils land, with the RF capacitors in a row under the devices
 they serve. VB3's reference returns with re3 on one star point, the VB1
-diodes with Q1's emitter return.
+diodes with Q1's emitter return. The rail switch, three PMOS instances of
+4400 um in all, stands under the VDD spine at the right edge, with the sleep
+block's logic under it and EN's pin on Metal4 at the bottom edge; RAIL runs
+on TopMetal2 over the switch and the supply row to its pad beside Q1's, and
+the switch with its wiring carries the 10.7 mA of the core (strap table of
+`make layout`).
 
-`signoff run signoff/lna_core.toml` passes drc, lvs and pex with wire
-resistance (`rc`), the core's gain at 6 GHz at code 8 (at least 8 dB) at
+`signoff run signoff/lna_core.toml` passes drc, lvs, lef (on the LEF
+abstract that `make layout` writes from the GDS, build/gds/lna_core.lef,
+never committed) and pex with wire resistance (`rc`), the core's gain at 6 GHz at code 8 (at least 8 dB) at
 tt, slow_cold, slow_hot and fast_cold, and catches the planted layout fault
 (tests/faults/mirror_finger_swap.patch) by LVS. Every other bench runs on
 the capacitance-only extraction and carries each RF strap's inductance
@@ -152,7 +180,7 @@ doc/extraction.rst. The picture, with the TopMetal2 grid, comes from
 |---|---|
 | `make` | draws the core, runs every bench at the typical corner on it and prints the table of their rows |
 | `make test` | rebuilds the device tables, runs pytest, draws the core and measures its own layout rules, then `signoff run` on each configuration in signoff/, whole; this is what CI runs |
-| `make layout` | build/gds/lna_core.gds from layout/lna_core.py |
+| `make layout` | build/gds/lna_core.gds from layout/lna_core.py, and its LEF abstract build/gds/lna_core.lef |
 | `make rules` | LU.b and the wide-line spacing rules on the drawn core, by the project's own script |
 | `make tables` | the npn13G2 and sg13_hv tables from ngspice |
 | `make plots`, `make layout-plot` | doc/curves_corners.png and doc/layout.png |
