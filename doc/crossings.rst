@@ -5,14 +5,15 @@ pufstacklna corner crossings
 1. Runs
 =======
 
-Outside CI, every bench runs once, without mismatch, at five corners where
+Outside CI, every bench runs once, without mismatch, at six corners where
 the specification's ranges cross: fast transistors hot at the low supply,
-slow ones cold at the high supply, and passives against transistors. The
+slow ones cold at the high supply, passives against transistors, and fast
+ones hot at the high supply, the worst for leakage and for VCE asleep. The
 corners are defined in crossings/crossings.toml, which includes the
 project's configuration, so the benches, rows and extracted core are the
 ones CI judges. ``make crossings`` runs them.
 
-The table below lists the five corners.
+The table below lists the six corners.
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +54,19 @@ The table below lists the five corners.
      - bcs
      - 1.71 V
      - 85 C
+   * - fast_hot_high
+     - ff
+     - bcs
+     - bcs
+     - 1.89 V
+     - 85 C
 
 2. Results
 ==========
 
 The figures below come from one ``make crossings`` run on 2026-12-24, on
-the extracted core (capacitance only) built from layout/lna_core.py. Every
+the first drawn core (capacitance only), before the sleep mode; section 4
+gives the sixth crossing, on the core with its sleep mode. Every
 row held at every crossing, so no case was added. The VCE figures are at
 1.89 V, as their rows are; the others at each corner's own supply. The trim
 bench ran once at each corner without mismatch, so its rows, which hold 10
@@ -220,3 +228,76 @@ below gives its figures; IIP3 is the model's, at 4.0 and 4.1 GHz.
 
 The stretch row of -5 dBm for IIP3 misses at fast_hot_low by 0.005 dB, as
 it does at slow_hot in CI.
+
+4. Fast transistors hot at the high supply
+==========================================
+
+The crossing fast_hot_high (ff, best-case passives and bipolars, 1.89 V,
+85 C) ran every bench once on 2026-12-25, without mismatch, on the core
+with its sleep mode, extracted with capacitance only (``signoff sim
+crossings/crossings.toml`` with the benches of ``make crossings`` and
+``--corner fast_hot_high --samples 0``). The compression, vce and model
+benches ran again after the fix of doc/failures.rst, section 6.7, and
+their figures below are from that run. Every row held except the IIP3
+stretch row. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - fast_hot_high
+   * - Trimmed code
+     - 7
+   * - S21 least, dB (8 or more)
+     - 11.07
+   * - S11 greatest, dB (-7 or less)
+     - -9.86
+   * - Noise figure greatest, dB (5 or less)
+     - 3.32
+   * - Rollett k least, 16 codes (more than 1)
+     - 2.08
+   * - \|delta\| greatest, 16 codes (less than 1)
+     - 0.970
+   * - Gain change at -18 dBm, dB (1 or less)
+     - 0.06
+   * - VCE greatest at 1.89 V, V (1.5 or less)
+     - 1.33
+   * - VCE greatest over power-up at 1.89 V, V (1.5 or less)
+     - 1.32
+   * - Forward VBC greatest, V (0.3 or less)
+     - -0.01
+   * - 6 GHz gain from power-up, dB (8 or more)
+     - 11.98
+   * - Start-up error, % (within 1)
+     - 0.25
+   * - Supply power at code 8, mW (22 at tt)
+     - 21.70
+   * - Trim error, % (5 or less)
+     - 0.56
+   * - Largest DAC step, % (7 or less)
+     - 3.95
+   * - Untrimmed current at code 8 over target
+     - 1.044
+   * - Model S21 error at 6 GHz, codes 4 and 12, dB (1 or less)
+     - 0.27
+   * - IIP3 on the model, dBm (-10 or more; stretch -5)
+     - -5.52
+   * - Sleep current, IREF removed, nA (2000 or less)
+     - 60.8
+   * - IREF pin's headroom below VDD asleep, V (0 or more)
+     - 1.75
+   * - VCE greatest asleep and through EN's edges at 1.89 V, V (1.5 or
+       less)
+     - 1.32
+   * - Wake-up, worst of four runs, ns (100 or less)
+     - 45.7
+   * - Deepest gain dip after EN, dB (printed)
+     - -38.1
+   * - Core current 200 ns after EN, % (within 1)
+     - 0.29
+   * - First wake after power-up with EN low, ns (400 or less)
+     - 36.3
+
+Leakage is highest here: the sleep current is 61 nA, against 7.3 nA at
+slow_hot in CI and the 2 uA limit. The IIP3 stretch row misses by
+0.52 dB, as it does in CI at slow_hot (-5.71 dBm).

@@ -118,14 +118,15 @@ The table below gives each figure at the four CI corners: tt (1.8 V,
 1.71 V, -20 and 85 C) and fast_cold (ff with best-case passives and
 bipolars, 1.89 V, -20 C). Every figure comes from the CI run of
 ``signoff run`` on each configuration in signoff/ in a fresh clone
-(2026-12-25), on the redrawn core with every RF strap's inductance in the
-benches: the capacitance-only extraction for signoff/pufstacklna.toml and
-the extraction with wire resistance (``rc``) for the core's own row of
-signoff/lna_core.toml. Each RF figure is taken at the code that the trim
-procedure picks at the corner (8, and 7 at fast_cold). Trim figures are the
-worst of 10 mismatch samples per corner. The source column says whether a
-figure comes from the extracted core or from the model; the same rows on
-both extractions are in doc/extraction.rst.
+(2026-12-25), on the core with its sleep mode, EN high, with every RF
+strap's inductance in the benches: the capacitance-only extraction for
+signoff/pufstacklna.toml and the extraction with wire resistance (``rc``)
+for the core's own row of signoff/lna_core.toml. Each RF figure is taken
+at the code that the trim procedure picks at the corner (8; 9 at slow_hot,
+7 at fast_cold). Trim figures are the worst of 10 mismatch samples per
+corner. The source column says whether a figure comes from the extracted
+core or from the model; the same rows on both extractions, for the core
+before its sleep mode, are in doc/extraction.rst.
 
 .. list-table::
    :header-rows: 1
@@ -143,55 +144,55 @@ both extractions are in doc/extraction.rst.
    * - S21, least (dB)
      - 3.1 to 10.6 GHz
      - 8 dB min
-     - 11.55
-     - 12.04
-     - 9.31
-     - 12.98
+     - 12.16
+     - 12.44
+     - 10.18
+     - 13.13
      - extracted
      - sparam
    * - S21 at 6 GHz (dB)
      - trimmed code
      - none
-     - 12.64
-     - 12.86
-     - 11.08
-     - 13.67
+     - 12.75
+     - 12.95
+     - 11.36
+     - 13.81
      - extracted
      - sparam
    * - S11, greatest (dB)
      - 3.1 to 10.6 GHz
      - -7 dB max
-     - -9.20
-     - -8.68
-     - -9.60
-     - -8.34
+     - -9.30
+     - -8.77
+     - -9.64
+     - -8.46
      - extracted
      - sparam
    * - S22, greatest (dB)
      - 3.1 to 10.6 GHz
      - none
      - -0.61
-     - -0.64
+     - -0.63
      - -0.61
-     - -0.61
+     - -0.60
      - extracted
      - sparam
    * - Noise figure, greatest (dB)
      - 3.1 to 10.6 GHz, .noise, 290 K source
      - 5 dB max (stretch 4 dB)
-     - 2.97
-     - 2.82
-     - 4.12
-     - 2.14
+     - 2.98
+     - 2.83
+     - 4.09
+     - 2.15
      - extracted
      - noise
    * - Rollett k, least
      - 0.1 to 20 GHz, 16 codes
      - above 1
-     - 2.47
+     - 2.49
+     - 2.81
      - 2.80
-     - 2.79
-     - 1.82
+     - 1.83
      - extracted
      - stability
    * - abs(delta), greatest
@@ -206,82 +207,82 @@ both extractions are in doc/extraction.rst.
    * - Gain change (dB)
      - 6 GHz, -18 dBm against -40 dBm
      - 1 dB max
-     - 0.007
-     - 0.062
-     - 0.013
-     - 0.029
+     - 0.014
+     - 0.069
+     - 0.001
+     - 0.039
      - extracted
      - compression
    * - IIP3 (dBm)
      - 4.0 and 4.1 GHz, two tones
      - -10 dBm min (stretch -5 dBm)
-     - -4.14
-     - -2.01
-     - -5.82
-     - -1.27
+     - -3.36
+     - -1.68
+     - -5.71
+     - -0.67
      - model
      - model
    * - Model S21 error (dB)
      - 6 GHz, codes 4 and 12 (not fitted), worst
      - 1 dB max
-     - 0.106
-     - 0.077
-     - 0.112
-     - 0.246
+     - 0.100
+     - 0.068
+     - 0.099
+     - 0.231
      - model, extracted
      - model
    * - Model S21 error at the fitted code (dB)
      - 6 GHz, trimmed code
      - none
      - 0.001
-     - 0.009
-     - 0.013
+     - 0.000
+     - 0.002
      - 0.010
      - model, extracted
      - model
    * - Model gain change (dB)
      - 6 GHz, -18 dBm against -40 dBm
      - none
-     - 0.19
+     - 0.18
      - 0.12
      - 0.25
-     - 0.13
+     - 0.12
      - model
      - model
    * - Supply power (mW)
      - code 8, IREF included
      - 22 mW max at tt
-     - 20.13
-     - 18.75
-     - 18.50
-     - 21.31
+     - 20.08
+     - 18.71
+     - 18.43
+     - 21.28
      - extracted
      - function
    * - Gain from power-up (dB)
      - 6 GHz, trimmed code
      - 8 dB min
-     - 12.37
-     - 12.59
-     - 10.78
-     - 13.44
+     - 12.47
+     - 12.67
+     - 11.04
+     - 13.56
      - extracted
      - function
    * - Core current error after trim (%)
      - 10 mismatch samples
      - 5% max
-     - 1.92
-     - 2.06
-     - 1.91
-     - 1.80
+     - 1.72
+     - 1.93
+     - 2.08
+     - 1.79
      - extracted
      - trim
    * - DAC step, largest (%)
      - 10 mismatch samples
      - 7% max
-     - 4.60
-     - 4.57
-     - 4.44
-     - 4.54
+     - 4.39
+     - 4.34
+     - 4.27
+     - 4.30
      - extracted
      - trim
    * - VCE of any npn13G2, greatest (V)
@@ -290,39 +291,41 @@ both extractions are in doc/extraction.rst.
      - 1.36
      - 1.38
      - 1.40
-     - 1.40
+     - 1.39
      - extracted
      - vce
    * - Forward VBC, greatest (V)
      - -18 dBm at 6 GHz
      - 0.3 V max (project)
+     - 0.07
+     - 0.27
+     - 0.18
      - 0.05
-     - 0.25
-     - 0.11
-     - 0.03
      - extracted
      - vce
    * - Core gain at 6 GHz (dB)
      - code 8, core in its top cell
      - 8 dB min (core)
-     - 11.92
-     - 12.10
-     - 10.36
-     - 13.11
+     - 12.08
+     - 12.24
+     - 10.49
+     - 13.29
      - extracted rc
      - core
 
 Both stretch rows miss at slow_hot and gate nothing: the noise figure
-(4.12 dB against 4 dB) and IIP3 (-5.82 dBm against -5 dBm). The untrimmed
-core current at code 8 lies between 0.94 and 1.16 of its 10.9 mA target
+(4.09 dB against 4 dB) and IIP3 (-5.71 dBm against -5 dBm). The untrimmed
+core current at code 8 lies between 0.94 and 1.07 of its 10.9 mA target
 over the 40 samples, so every part reaches the target within the DAC's
-range. The crossings of doc/crossings.rst were run on the first drawn core
-and not again on the redrawn one.
+range. The crossings of doc/crossings.rst were run on the first drawn
+core, and only the crossing at ff, 1.89 V and 85 C on the core with its
+sleep mode (doc/crossings.rst, section 4).
 
 The same rows with wire resistance in the extracted core are in
 doc/extraction.rst, from ``make rc-record`` (2026-12-25, outside CI), which
-ran every bench at the four corners on both extractions. Every row is met
-there too. The table below gives the worst figures of the rows that wire
+ran every bench at the four corners on both extractions of the redrawn
+core before its sleep mode; it has not been run on the core with its sleep
+mode. Every row was met there too. The table below gives the worst figures of the rows that wire
 resistance moves most.
 
 .. list-table::
@@ -359,8 +362,8 @@ wires that cost them.
 
 The curves below show S21, S11, S22 and the noise figure over the band at
 the four CI corners, each at the code that the trim procedure picks. They
-come from ``make plots`` on 2026-12-24: the sparam and noise benches on
-the extracted core.
+come from ``make plots`` on 2026-12-25: the sparam and noise benches on
+the extracted core with its sleep mode (capacitance only), EN high.
 
 .. image:: curves_corners.png
 
@@ -669,7 +672,8 @@ admittances and cubic term are those of the fitted code at every code.
 ------------
 
 EN high wakes the amplifier; EN low puts it to sleep for duty-cycled
-reception. Asleep, a PMOS switch of 4400 um (xrail) opens between VDD and
+reception. EN is a CMOS input at VDD with no pull inside; it must be
+driven at all times. Asleep, a PMOS switch of 4400 um (xrail) opens between VDD and
 RAIL, and an NMOS pulls RAIL to VSS. RAIL carries every branch of the signal
 path: the stack through Lpk, Q3's feed through xrfeed, the floor reference
 and the VB2 divider; with no current, each collector then sits near its
@@ -684,16 +688,17 @@ schematic, and every row of section 4 holds with EN high.
 
 The system removes IREF with EN low and restores it with EN high. A
 reference left flowing asleep runs into the IREF line's pull-down, so the
-pin stays within the supply: @IREFPIN@.
+pin stays within the supply: it reads 0.09 to 0.21 V at the CI corners,
+and the part draws the reference's 100 uA (section 9.3).
 
 9.2 Waking
 ----------
 
-As EN rises, RAIL comes up in about 5 ns; one of X's two bypass capacitors
-and VB2's capacitor return to RAIL, so that X follows it at half its step
-and VB2 at all of it. A capacitor of 3.5 pF, driven from an inverter, kicks
-SUM down by charge to near its level, and the DAC takes it the rest of the
-way. A pulse of about 45 ns (EN high and EN delayed by an rppd and a
+As EN rises, RAIL comes up in about 5 ns (schematic, tt); one of X's two
+bypass capacitors and VB2's capacitor return to RAIL, so that X follows it
+at half its step and VB2 at all of it. A capacitor of 3.5 pF, driven from
+an inverter, kicks SUM down by charge to near its level, and the DAC takes
+it the rest of the way. A pulse of about 45 ns (EN high and EN delayed by an rppd and a
 cap_cmim still low) charges VB1 and VB3 from VDD through rppd resistors.
 While it lasts, ten more diodes sit on VB1 and VB3 is held at one VBE, so
 that Q1 comes on below its current and reaches it from the mirror after
@@ -706,19 +711,124 @@ operating point, and sleeps shorter than 10 us, were not run.
 9.3 Figures
 -----------
 
-The table below gives the sleep mode's rows, from @RUN@; the wake and
-sleep benches simulate the capacitance-only extraction. The crossing at
+The table below gives the sleep mode's figures from the CI run of
+``signoff run signoff/pufstacklna.toml`` in a fresh clone (2026-12-25),
+on the capacitance-only extraction; SUM sat at VDD at EN's edge in every
+run. The trimmed code is 8, 9 at slow_hot and 7 at fast_cold. The
+greatest VCE through EN's edges is that of the awake state (Q3 and the
+floor devices); asleep every npn13G2 sees 0.17 V or less. The crossing at
 ff, 1.89 V and 85 C, the worst for leakage, ran outside CI
 (doc/crossings.rst, section 4).
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 12 8 8 8 8
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Sleep current (nA)
+     - EN low, IREF removed, VDD and IREF pins
+     - 2000 max; 1000 at tt
+     - 2.5
+     - 2.1
+     - 7.3
+     - 2.4
+   * - Sleep current at 1.89 V (nA)
+     - as above
+     - none
+     - 2.6
+     - 2.4
+     - 7.6
+     - 2.4
+   * - IREF draw asleep (uA)
+     - EN low, IREF left flowing, with its source's 1 Mohm
+     - none
+     - 101.7
+     - 101.6
+     - 101.5
+     - 101.8
+   * - IREF pin asleep (V)
+     - as above
+     - below VDD
+     - 0.13
+     - 0.12
+     - 0.21
+     - 0.09
+   * - Wake-up, worst of four runs (ns)
+     - -40 dBm at 6 GHz, within 1 dB of settled
+     - 100 max
+     - 44.2
+     - 51.8
+     - 60.2
+     - 48.3
+   * - Wake-up from a long sleep, trimmed code and code 0 (ns)
+     - from the EN-low operating point
+     - none
+     - 44.2, 43.5
+     - 51.8, 51.8
+     - 54.2, 60.0
+     - 43.7, 48.3
+   * - Wake-up 10 us after EN fell, trimmed code and code 0 (ns)
+     - from the awake state, EN low for 10 us
+     - none
+     - 43.8, 43.3
+     - 51.5, 51.3
+     - 54.0, 60.2
+     - 41.0, 42.0
+   * - Deepest gain dip after EN rises (dB)
+     - against the settled gain, worst of four runs
+     - none
+     - -42.6
+     - -52.9
+     - -40.6
+     - -37.5
+   * - VB1 and VB3 at EN's edge (V)
+     - long sleep; 10 us after EN fell
+     - none
+     - 0.05, 0.06; 0.57, 0.56
+     - 0.00, 0.00; 0.66, 0.65
+     - 0.17, 0.17; 0.48, 0.47
+     - 0.02, 0.04; 0.64, 0.64
+   * - Core current 200 ns after EN (%)
+     - against the code sweep's, largest of four runs
+     - within 1
+     - +0.06
+     - -0.37
+     - -0.18
+     - +0.19
+   * - First wake after power-up (ns)
+     - EN low from power-up, rising at 350 ns
+     - 400 max
+     - 43.8
+     - 51.2
+     - 52.8
+     - 43.7
+   * - VCE of any npn13G2, greatest (V)
+     - 1.89 V: asleep, EN falling, EN rising
+     - 1.5 max
+     - 1.35
+     - 1.38
+     - 1.38
+     - 1.34
+   * - VCE of any npn13G2 asleep (V)
+     - 1.89 V, EN low
+     - none
+     - 0.06
+     - 0.00
+     - 0.17
+     - 0.04
 
 9.4 Average power
 -----------------
 
 Duty-cycled, the amplifier draws its supply power while awake and its
 sleep current between windows. With each window lengthened by 100 ns for
-the wake-up, the average at tt is @AVG1@ at 1% duty (a 10 us window every
-1 ms) and @AVG01@ at 0.1% (every 10 ms), from the supply power at code 8
-(@POWER@, IREF included) and the sleep current with IREF removed
-(@SLEEPTT@), both from the CI run above.
+the wake-up, the average at tt is 0.203 mW at 1% duty (a 10 us window every
+1 ms) and 20.3 uW at 0.1% (every 10 ms), from the supply power at code 8
+(20.08 mW, IREF included) and the sleep current with IREF removed
+(2.5 nA, 4.6 nW), both from the CI run above.

@@ -86,10 +86,10 @@ fast_cold; rows marked 1.89 V run at that supply at every corner.
 | Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 2.98 dB | 4.09 dB, slow_hot (stretch missed) |
 | Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 2.49 | 1.83, fast_cold |
 | \|delta\|, greatest, 0.1 to 20 GHz, 16 codes | stability | less than 1 | 0.968 | 0.969, fast_cold |
-| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.01 dB | 0.01 dB |
+| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.01 dB | 0.07 dB, slow_cold |
 | Largest npn13G2 VCE at 1.89 V: trimmed code, codes 0 and 15 with -18 dBm, IREF absent | vce | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
 | Largest npn13G2 VCE over power-up at 1.89 V (project row) | function | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
-| Largest forward VBC, -18 dBm (project row) | vce | 0.3 V or less | 0.09 V | 0.18 V, slow_hot |
+| Largest forward VBC, -18 dBm (project row) | vce | 0.3 V or less | 0.07 V | 0.27 V, slow_cold |
 | 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 12.47 dB | 11.04 dB, slow_hot |
 | Core current after power-up against the code sweep's (project row) | function | within 1% | +0.11% | +0.26%, slow_hot |
 | Supply power at code 8, IREF included | function | 22 mW or less | 20.08 mW | (tt only) |
@@ -97,7 +97,7 @@ fast_cold; rows marked 1.89 V run at that supply at every corner.
 | Largest DAC step, 10 mismatch samples | trim | 7% or less | 4.39% | 4.39%, tt |
 | Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | 0.97 to 1.06 | 0.94 to 1.07 |
 | Model S21 at 6 GHz against the transistors, codes 4 and 12 (not fitted) | model | 1 dB or less | 0.100 dB | 0.231 dB, fast_cold |
-| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | 5.44 dBm | 4.25 dBm, slow_cold |
+| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | -3.36 dBm | -5.71 dBm, slow_hot (stretch missed) |
 | Sleep current, VDD and IREF pins, EN low, IREF removed (project rows) | sleep | 2 uA or less; 1 uA at tt | 2.5 nA | 7.3 nA, slow_hot |
 | IREF pin's headroom below VDD, EN low, IREF flowing (project row) | sleep | 0 V or more | 1.67 V | 1.50 V, slow_hot |
 | Largest npn13G2 VCE at 1.89 V asleep and through both EN edges (project row) | sleep | 1.5 V or less | 1.35 V | 1.38 V, slow_cold |
@@ -136,8 +136,8 @@ by more than the 0.3 dB and 1% aimed for; doc/design_review.rst, finding
 27, names the wires that cost them. The crossings of doc/crossings.rst were
 run on the first drawn core, and only the new crossing at ff, 1.89 V and
 85 C on the core with its sleep mode. The curves below come from `make
-plots` (sparam and noise benches at the four corners, redrawn core before
-its sleep mode, capacitance only, trimmed code).
+plots` (sparam and noise benches at the four corners, core with its sleep
+mode and EN high, capacitance only, trimmed code, 2026-12-25).
 
 ![S21, S11, S22 and noise figure at the corners](doc/curves_corners.png)
 
@@ -198,11 +198,13 @@ Netgen, signoff and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` checks
 those tools, installs make from Debian where it is missing and calls
 `make test`.
 
-One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-25)
-took 2663 s for `make test` on 8 cores, while `make` in another fresh
-clone shared the machine for its first 18 minutes; its verdicts were
-`SIGNOFF PASS` for lna_core and for pufstacklna, with 485 pytest tests
-passed.
+One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-25), on
+the core with its sleep mode (commit f332d17), took 3321 s for `make test`
+on 8 cores; its verdicts were `SIGNOFF PASS` for lna_core and for
+pufstacklna, with 503 pytest tests passed and signoff/pending empty. `make`
+in another fresh clone, of the commit before the fix of doc/failures.rst,
+section 6.7 (3195b1d), passed in 37 minutes while it shared the machine
+with a CI run.
 
 ## 5. Sign-off
 
@@ -214,11 +216,12 @@ its own configuration, signoff/lna_core.toml. Every row or part that is not
 met or not built yet stands in signoff/pending, which CI prints; while it
 holds a row, the verdict of signoff/pufstacklna.toml is `SIGNOFF OPEN` at
 best. The list is empty now. The stretch rows for the noise figure (4 dB)
-and IIP3 (-5 dBm) miss at slow_hot, by 0.12 dB and 0.82 dB, and gate
+and IIP3 (-5 dBm) miss at slow_hot, by 0.09 dB and 0.71 dB, and gate
 nothing.
 
-Three planted faults, each a patch in tests/faults/ that signoff applies to
+Four planted faults, each a patch in tests/faults/ that signoff applies to
 a copy, show that the rows catch the slips they guard. A gate coil Lg typed
 6.64n for 0.664n fails `s11_max`; a degeneration coil Le2 typed 0.0446n for
-0.446n fails the model's `iip3` (-15.2 dBm at fast_cold); a pair of PMOS
+0.446n fails the model's `iip3`; Lpk returned to VDD instead of RAIL fails
+`vce_sleep`, as Q2 then takes the whole supply asleep; a pair of PMOS
 mirror fingers drawn on the wrong output fails LVS of the drawn core.
