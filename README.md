@@ -202,9 +202,9 @@ One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-25), on
 the core with its sleep mode (commit f332d17), took 3321 s for `make test`
 on 8 cores; its verdicts were `SIGNOFF PASS` for lna_core and for
 pufstacklna, with 503 pytest tests passed and signoff/pending empty. `make`
-in another fresh clone, of the commit before the fix of doc/failures.rst,
-section 6.7 (3195b1d), passed in 37 minutes while it shared the machine
-with a CI run.
+in another fresh clone with an empty HOME and no PDK_ROOT, of commit
+78a21c2, which changes only records after it, took 25 minutes and met
+every row at tt.
 
 ## 5. Sign-off
 
