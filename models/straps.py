@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# straps.py  RF strap inductance of the drawn core
+# straps.py  RF strap inductance and band resistance of the core
 # ==============================================================================
 """Write models/straps.sp, the bench model of the core's RF straps.
 
@@ -16,13 +16,22 @@ the model takes each arm's partial inductance weighted by the mean square of
 its current, which is about a third for an end-fed band and about a sixth of
 the half's for a centre-fed one (kit notes, section 4).
 
+Magic gives no resistance to the wires that touch an npn13G2: on `rc` each
+npn row's terminals join their net's root node (kit notes, section 4). A
+strap marked npn=True carries that resistance here, from the kit's sheet
+resistance and the same weighting, which gives the band's loss and thermal
+noise at the devices' mean: about a third of an end-fed band's end-to-end
+value and a twelfth of a centre-fed one's. A band drawn on two layers joined
+at every device takes them in parallel; its inductance keeps the named
+layer's thickness. Every other wire has its resistance from `rc`.
+
 The straps sit between each coil and the core port it reaches, in the
-subcircuit `straps`. Each coil in circuit/lna.sp and circuit/match.sp is
-written as its tuned value times the parameter coil_<coil>, the part its
-straps leave, so that coil and straps keep the inductance the ladder and
-loads were tuned for, and a slip in a tuned value slips the coil alike. Run
-`python3 models/straps.py` after any change of the table; `--out PATH`
-writes elsewhere.
+subcircuit `straps`, each band's resistor after its inductor. Each coil in
+circuit/lna.sp and circuit/match.sp is written as its tuned value times the
+parameter coil_<coil>, the part its straps leave, so that coil and straps
+keep the inductance the ladder and loads were tuned for, and a slip in a
+tuned value slips the coil alike. Run `python3 models/straps.py` after any
+change of the table; `--out PATH` writes elsewhere.
 """
 
 import argparse
@@ -72,6 +81,18 @@ COILS = {
     "le3": "circuit/lna.sp",
 }
 
+# Sheet resistance, mohm/sq: Magic's typical extraction (kit notes,
+# section 4).
+SHEET_MOHM = {
+    "Metal1":    110.0,
+    "Metal2":    88.0,
+    "Metal3":    88.0,
+    "Metal4":    88.0,
+    "Metal5":    88.0,
+    "TopMetal1": 18.0,
+    "TopMetal2": 11.0,
+}
+
 SHARE_AIM = 0.10            # of the coil, each strap
 
 
@@ -87,8 +108,11 @@ class Strap:
     coils: coils it adds to. taps: None for a plain run, else the number of
     devices (or contacts) tapping the band evenly. feed: "end", "centre",
     or for a band the feed's distance from the band's start in um. current:
-    share of the port's current the piece carries. note: where it lies; the
-    reason for a strap not placed or above SHARE_AIM of its coil.
+    share of the port's current the piece carries. npn: True for a band
+    that npn13G2 terminals touch, which alone gets a resistor. parallel: a
+    second layer under the strap, joined to it along its length, or None.
+    note: where it lies; the reason for a strap not placed or above
+    SHARE_AIM of its coil.
     """
     name: str
     port: object
@@ -99,6 +123,8 @@ class Strap:
     taps: object = None
     feed: object = "end"
     current: float = 1.0
+    npn: bool = False
+    parallel: object = None
     note: str = ""
 
 
@@ -116,11 +142,12 @@ STRAPS = [
     # ---- Q1: ports at the row's centre, x 74 to 104 ------------------------------
     Strap("b1_tab", "B1", ("lg",), "TopMetal1", 6.3, 5.0,
           note="pad on xcbe's tab up to the base band"),
-    Strap("b1_band", "B1", ("lg",), "Metal3", 146.3, 1.6, taps=6, feed=59.5,
+    Strap("b1_band", "B1", ("lg",), "Metal3", 146.3, 1.6, taps=6, feed=59.5, npn=True,
           note="Q1's base band, fed at x 74"),
-    Strap("e1_band", "E1", ("le",), "Metal5", 146.3, 1.5, taps=6, feed="centre",
+    Strap("e1_band", "E1", ("le",), "Metal5", 146.3, 1.5, taps=6, feed="centre", npn=True,
+          parallel="Metal4",
           note="Q1's emitter band, Metal5 over Metal4, fed at its centre"),
-    Strap("c1_band", "C1", ("lc1",), "Metal3", 146.3, 3.0, taps=6, feed=89.5,
+    Strap("c1_band", "C1", ("lc1",), "Metal3", 146.3, 3.0, taps=6, feed=89.5, npn=True,
           note="Q1's collector band, fed at x 104"),
     # ---- node X: Lc1 and Le2 to the bypass Cbyp --------------------------------
     Strap("x_strap", "X", ("lc1", "le2"), "Metal3", 121.9, 4.0, feed="centre",
@@ -128,15 +155,16 @@ STRAPS = [
     # ---- Q2 --------------------------------------------------------------------
     Strap("cp_tongue", "CP", ("ls2",), "Metal5", 5.0, 6.0,
           note="xccpl's bottom plate out to the pad"),
-    Strap("b2_band", "B2", ("ls2",), "Metal3", 136.0, 1.6, taps=6, feed=79.0,
+    Strap("b2_band", "B2", ("ls2",), "Metal3", 136.0, 1.6, taps=6, feed=79.0, npn=True,
           note="Q2's base band, fed at x 250"),
-    Strap("e2_band", "E2", ("le2",), "Metal5", 129.3, 1.5, taps=6, feed="centre",
+    Strap("e2_band", "E2", ("le2",), "Metal5", 129.3, 1.5, taps=6, feed="centre", npn=True,
+          parallel="Metal4",
           note="Q2's emitter band, Metal5 over Metal4, fed at its centre"),
     Strap("pk_head", "PK", ("lpk",), "Metal1", 23.96, 0.3, taps=24, feed="centre",
           note="rpk's head under its 24 um pad, contacted along its width"),
     # ---- Q3 and the output -----------------------------------------------------
-    Strap("c3_band", "C3", ("lc3",), "Metal3", 56.2, 3.0, taps=3, feed=41.0,
-          note="Q3's collector band, fed at x 360"),
+    Strap("c3_band", "C3", ("lc3",), "Metal3", 56.2, 3.0, taps=3, feed=49.0, npn=True,
+          note="Q3's collector band, fed at x 368"),
     Strap("vc3f_top", "VC3F", ("lc3",), "TopMetal1", 41.0, 5.0,
           note="pad along the strip's top edge to the right column"),
     Strap("vc3f_column", "VC3F", ("lc3",), "TopMetal1", 96.0, 5.0,
@@ -144,8 +172,9 @@ STRAPS = [
                "and bias rows"),
     Strap("vc3f_plates", "VC3F", ("lc3",), "TopMetal1", 123.0, 30.0, taps=3, feed="end",
           note="xcvc3c, xcvc3b and xcvc3a joined by TopMetal1 bridges"),
-    Strap("e3_plate", "E3", ("le3",), "Metal5", 56.2, 1.5, taps=3, feed="centre",
-          note="Q3's emitter band under its Metal5 plate, pad at its centre"),
+    Strap("e3_band", "E3", ("le3",), "Metal4", 56.2, 1.5, taps=3, feed="centre", npn=True,
+          note="Q3's emitter band, pad at its centre; the Metal5 plate over x 319 to "
+               "362 joins it at x 327 and 347 only and is left out"),
     Strap("e3feed_head", "E3FEED", ("le3",), "Metal4", 2.0, 4.0,
           note="pad on re3's head; the floor devices are off in the band"),
     Strap("rfout_tongue", "RFOUT", (), "Metal5", 15.0, 5.0,
@@ -157,7 +186,7 @@ STRAPS = [
           note="xcbe's bottom plate up to Q1's emitter plate, in series with xcbe"),
     Strap("xccpl_top", None, (), "TopMetal1", 19.6, 5.0,
           note="Q1's collector band to xccpl, in series with xccpl"),
-    Strap("c2_band", None, (), "Metal3", 129.3, 3.0, taps=6, feed="centre",
+    Strap("c2_band", None, (), "Metal3", 129.3, 3.0, taps=6, feed="centre", npn=True,
           note="Q2's collector band to the Cc3 tabs at x 221 and 283, "
                "taken as centre-fed; C2 is no port"),
     Strap("cc3_tabs", None, (), "TopMetal1", 19.6, 5.0, current=0.5,
@@ -197,28 +226,53 @@ def arm_current_square(distances, taps):
     return total / length
 
 
-def strap_inductance_nh(strap):
-    """Inductance the strap adds from its feed to its load or the devices'
-    mean, nH."""
+def arms(strap):
+    """(length um, weight) of each arm from the strap's feed: the weight is
+    the mean square of the arm's current as a share of the strap's, times
+    the square of the strap's share of the port current."""
     check(strap)
-    thickness = THICKNESS_UM[strap.layer]
-    length, width = strap.length_um, strap.width_um
+    length = strap.length_um
     if strap.taps is None:
         if strap.feed == "end":
-            value = partial_inductance_nh(length, width, thickness)
+            pieces = [(length, 1.0)]
         else:
             # two halves in parallel, each to a load at its end
-            value = partial_inductance_nh(length / 2, width, thickness) / 2
+            pieces = [(length / 2, 0.25), (length / 2, 0.25)]
     else:
         feed = {"end": 0.0, "centre": length / 2}.get(strap.feed, strap.feed)
         taps = [(index + 0.5) * length / strap.taps for index in range(strap.taps)]
-        value = 0.0
+        pieces = []
         for arm, points in ((feed, [feed - tap for tap in taps if tap < feed]),
                             (length - feed, [tap - feed for tap in taps if tap > feed])):
             if arm > 0.0:
-                value += (partial_inductance_nh(arm, width, thickness)
-                          * arm_current_square(sorted(points) + [arm], strap.taps))
-    return value * strap.current ** 2
+                pieces.append((arm, arm_current_square(sorted(points) + [arm], strap.taps)))
+    return [(arm, weight * strap.current ** 2) for arm, weight in pieces]
+
+
+def strap_inductance_nh(strap):
+    """Inductance the strap adds from its feed to its load or the devices'
+    mean, nH."""
+    pieces = arms(strap)
+    thickness = THICKNESS_UM[strap.layer]
+    return sum(partial_inductance_nh(arm, strap.width_um, thickness) * weight
+               for arm, weight in pieces)
+
+
+def sheet_resistance_mohm(strap):
+    """Sheet resistance of the strap's layer, or of its two layers in
+    parallel, mohm/sq."""
+    check(strap)
+    sheets = [SHEET_MOHM[strap.layer]]
+    if strap.parallel is not None:
+        sheets.append(SHEET_MOHM[strap.parallel])
+    return 1.0 / sum(1.0 / sheet for sheet in sheets)
+
+
+def strap_resistance_ohm(strap):
+    """Resistance of the strap from its feed to its load or the devices'
+    mean, with the weighting of its inductance, ohm."""
+    sheet = sheet_resistance_mohm(strap) * 1e-3
+    return sum(sheet * arm / strap.width_um * weight for arm, weight in arms(strap))
 
 
 # ==============================================================================
@@ -243,6 +297,14 @@ def check(strap):
         raise StrapError(f"{where}: a strap not placed adds to no coil")
     if strap.layer not in THICKNESS_UM:
         raise StrapError(f"{where}: unknown layer {strap.layer!r}")
+    if strap.layer not in SHEET_MOHM:
+        raise StrapError(f"{where}: no sheet resistance for {strap.layer!r}")
+    if strap.parallel is not None:
+        if strap.parallel not in SHEET_MOHM or strap.parallel == strap.layer:
+            raise StrapError(f"{where}: parallel layer {strap.parallel!r} is no other layer "
+                             f"with a sheet resistance")
+    if not isinstance(strap.npn, bool):
+        raise StrapError(f"{where}: npn {strap.npn!r} is not True or False")
     if not positive(strap.length_um):
         raise StrapError(f"{where}: length {strap.length_um!r} um is not positive")
     if not positive(strap.width_um):
@@ -314,11 +376,18 @@ def picohenry(value_nh):
     return round(value_nh * 1e3, 2)
 
 
+def ohm(value):
+    """The value as the deck writes it, ohm to 0.1 mohm."""
+    return round(value, 4)
+
+
 def render(straps=STRAPS, root=ROOT):
     """The text of models/straps.sp."""
     check_table(straps)
     coils = coil_values(root)
     values = {strap.name: picohenry(strap_inductance_nh(strap)) for strap in straps}
+    resistances = {strap.name: ohm(strap_resistance_ohm(strap)) for strap in straps
+                   if strap.npn}
     totals = {coil: sum(values[strap.name] for strap in straps if coil in strap.coils)
               for coil in COILS}
     for coil, total in totals.items():
@@ -339,14 +408,16 @@ def render(straps=STRAPS, root=ROOT):
     rule = "* " + "=" * 78
     line = "* " + "-" * 78
     out = [rule,
-           "* straps.sp  RF strap inductance of the drawn core",
+           "* straps.sp  RF strap inductance and band resistance of the core",
            rule,
            "* Generated by models/straps.py from its table, which is the one place to",
            "* edit; run `python3 models/straps.py` again after any change.",
            "* Partial inductance of each strap from its drawn length, width and layer",
            "* (Grover's straight strip, metal thickness from the kit's sg13g2_typ.itf);",
-           "* bands weighted by their tapped current. Inductance only: the extraction",
-           "* gives the wires' resistance.",
+           "* bands weighted by their tapped current. Resistance only for the bands",
+           "* that npn13G2 terminals touch, which Magic's extraction leaves without",
+           "* resistors: sheet resistance of Magic's typical extraction, the same",
+           "* weighting. The extraction with resistance (rc) gives every other wire's.",
            "",
            line,
            "* Part of each coil's tuned value left to the coil, 1 - straps / tuned",
@@ -373,22 +444,31 @@ def render(straps=STRAPS, root=ROOT):
     out += ["+ " + " ".join(pins[index:index + 4]) for index in range(4, len(pins), 4)]
     for port in PORTS:
         pieces = [strap for strap in placed if strap.port == port]
-        nodes = [f"{port}STRAP"] + [f"{port}_{index}" for index in range(1, len(pieces))]
+        elements = []
+        for strap in pieces:
+            shares = ", ".join(f"{share(strap, coil):.1%} of {coil}" for coil in strap.coils)
+            elements.append((f"l{strap.name}", f"{values[strap.name]:.2f}p",
+                             f"{describe(strap)}; {shares or 'no coil'}"))
+            if strap.npn:
+                # in series with its inductor, towards the port
+                elements.append((f"r{strap.name}", f"{resistances[strap.name]:.4f}",
+                                 f"{layers(strap)} {sheet_resistance_mohm(strap):g} mohm/sq, "
+                                 f"tap weighted; npn13G2 band, not extracted"))
+        nodes = [f"{port}STRAP"] + [f"{port}_{index}" for index in range(1, len(elements))]
         nodes.append(port)
         out.append(f"* {port}")
-        for index, strap in enumerate(pieces):
-            shares = ", ".join(f"{share(strap, coil):.1%} of {coil}" for coil in strap.coils)
-            out.append(f"l{strap.name} {nodes[index]} {nodes[index + 1]} "
-                       f"{values[strap.name]:.2f}p ; {describe(strap)}; "
-                       f"{shares or 'no coil'}")
+        for index, (name, value, text) in enumerate(elements):
+            out.append(f"{name} {nodes[index]} {nodes[index + 1]} {value} ; {text}")
     out += [".ends straps", "",
             line,
             "* Not placed: inside the core between two devices, no port to hold them",
             line]
     for strap in straps:
         if strap.port is None:
-            out += comment(f"{strap.name} {values[strap.name]:.2f} pH, {describe(strap)}: "
-                           f"{strap.note}", "* ")
+            value = f"{values[strap.name]:.2f} pH"
+            if strap.npn:
+                value += f" and {resistances[strap.name]:.4f} ohm"
+            out += comment(f"{strap.name} {value}, {describe(strap)}: {strap.note}", "* ")
     return "\n".join(out) + "\n"
 
 
@@ -398,8 +478,14 @@ def comment(text, indent):
                          subsequent_indent="*" + " " * (len(indent) + 1))
 
 
+def layers(strap):
+    if strap.parallel is None:
+        return strap.layer
+    return f"{strap.layer} over {strap.parallel}"
+
+
 def describe(strap):
-    text = f"{strap.layer} {strap.length_um:g} x {strap.width_um:g} um, "
+    text = f"{layers(strap)} {strap.length_um:g} x {strap.width_um:g} um, "
     if strap.taps is None:
         text += f"{strap.feed}-fed run"
     elif strap.feed in ("end", "centre"):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_straps.py  strap inductance generator and its model
+# test_straps.py  strap generator, its inductance and resistance
 # ==============================================================================
 import importlib.util
 import re
@@ -93,6 +93,60 @@ def test_run_and_current():
 
 
 # ------------------------------------------------------------------------------
+# Band resistance
+# ------------------------------------------------------------------------------
+
+def test_band_resistance_known_answers():
+    # 100 um x 1 um Metal3, 88 mohm/sq: 8.8 ohm end to end. Six taps at the
+    # devices' centres, end-fed: 8.8 x 73/216 = 2.974074 ohm; centre-fed,
+    # each half 4.4 ohm at 19/216 twice: 8.8 x 19/216 = 0.774074 ohm
+    def band(**rest):
+        return straps.strap_resistance_ohm(strap(layer="Metal3", length_um=100.0,
+                                                 width_um=1.0, npn=True, **rest))
+    assert band(taps=6) == pytest.approx(2.974074, rel=1e-6)
+    assert band(taps=6, feed="centre") == pytest.approx(0.774074, rel=1e-6)
+    # many taps: a third and a twelfth of 8.8 ohm
+    assert band(taps=1000) == pytest.approx(2.933333, rel=1e-5)
+    assert band(taps=1000, feed="centre") == pytest.approx(0.733333, rel=1e-5)
+    # Metal5 over Metal4: 44 mohm/sq, half
+    assert straps.strap_resistance_ohm(strap(layer="Metal5", parallel="Metal4",
+                                             length_um=100.0, width_um=1.0, taps=6,
+                                             npn=True)) == pytest.approx(1.487037, rel=1e-6)
+
+
+def test_run_resistance_known_answers():
+    # 20 um x 0.4 um: 50 squares; Metal1 5.5 ohm, TopMetal1 0.9 ohm, centre-fed
+    # two halves in parallel 0.225 ohm, half the current a quarter
+    assert straps.strap_resistance_ohm(strap(layer="Metal1")) == pytest.approx(5.5, rel=1e-9)
+    assert straps.strap_resistance_ohm(strap(layer="TopMetal1")) == pytest.approx(0.9, rel=1e-9)
+    assert straps.strap_resistance_ohm(strap(layer="TopMetal1", feed="centre")) == \
+        pytest.approx(0.225, rel=1e-9)
+    assert straps.strap_resistance_ohm(strap(layer="TopMetal1", current=0.5)) == \
+        pytest.approx(0.225, rel=1e-9)
+
+
+def test_resistance_and_inductance_share_the_weighting():
+    for entry in straps.STRAPS:
+        full_l = straps.partial_inductance_nh(entry.length_um, entry.width_um,
+                                              straps.THICKNESS_UM[entry.layer])
+        full_r = (straps.sheet_resistance_mohm(entry) * 1e-3 * entry.length_um
+                  / entry.width_um)
+        if entry.taps is None and entry.feed == "end":
+            assert straps.strap_inductance_nh(entry) == pytest.approx(
+                full_l * entry.current ** 2, rel=1e-12)
+            assert straps.strap_resistance_ohm(entry) == pytest.approx(
+                full_r * entry.current ** 2, rel=1e-12)
+
+
+def test_layer_without_sheet_resistance_fails(monkeypatch):
+    monkeypatch.delitem(straps.SHEET_MOHM, "Metal3")
+    with pytest.raises(straps.StrapError, match="sheet resistance"):
+        straps.strap_resistance_ohm(strap(layer="Metal3"))
+    with pytest.raises(straps.StrapError, match="sheet resistance"):
+        straps.render()
+
+
+# ------------------------------------------------------------------------------
 # Generated model
 # ------------------------------------------------------------------------------
 
@@ -127,6 +181,39 @@ def test_coil_and_straps_keep_the_tuned_value():
     assert all(0.85 < float(part) < 1.0 for part in parts.values())
 
 
+RESISTOR = re.compile(r"^r(\w+) (\S+) (\S+) (\S+) ; ", re.M)
+
+
+def test_model_resistors_match_the_table():
+    text = (ROOT / "models" / "straps.sp").read_text()
+    found = {name: (first, last, float(value))
+             for name, first, last, value in RESISTOR.findall(text)}
+    bands = {entry.name: entry for entry in straps.STRAPS
+             if entry.npn and entry.port is not None}
+    assert set(found) == set(bands)
+    assert {"b1_band", "e1_band", "e2_band", "e3_band"} <= set(found)
+    for name, entry in bands.items():
+        first, last, value = found[name]
+        assert value == pytest.approx(straps.strap_resistance_ohm(entry), abs=5e-5), name
+        # after its own inductor, ending on the port
+        assert last == entry.port, name
+        assert re.search(rf"^l{name} \S+ {first} ", text, re.M), name
+
+
+def test_plain_run_gets_no_resistor():
+    text = (ROOT / "models" / "straps.sp").read_text()
+    for entry in straps.STRAPS:
+        if not entry.npn:
+            assert not re.search(rf"^r{entry.name} ", text, re.M), entry.name
+    index = next(i for i, entry in enumerate(straps.STRAPS) if entry.name == "b1_band")
+    assert not re.search(r"^rb1_band ", straps.render(swapped(index, npn=False)), re.M)
+    # x_strap marked: Metal3 121.9 x 4 um, 2.68 ohm, centre-fed run a quarter
+    index = next(i for i, entry in enumerate(straps.STRAPS) if entry.name == "x_strap")
+    marked = re.search(r"^rx_strap X_1 X (\S+) ;", straps.render(swapped(index, npn=True)),
+                       re.M)
+    assert marked and float(marked.group(1)) == pytest.approx(0.67045, abs=1e-4)
+
+
 def test_model_in_ngspice():
     """The deck's values reach ngspice in pH, pieces in series."""
     executable = shutil.which("ngspice")
@@ -138,13 +225,16 @@ def test_model_in_ngspice():
     assert result.returncode == 0, log
     assert "error" not in log.lower() and "warning" not in log.lower(), log
     measured = {name: float(value) for name, value in
-                re.findall(r"^(l_\w+_ph)\s*=\s*(\S+)", result.stdout, re.M)}
+                re.findall(r"^([lr]_\w+_(?:ph|ohm))\s*=\s*(\S+)", result.stdout, re.M)}
     expected = {}
     for entry in straps.STRAPS:
         expected[entry.port] = (expected.get(entry.port, 0.0)
                                 + straps.strap_inductance_nh(entry) * 1e3)
     assert measured["l_b1_ph"] == pytest.approx(expected["B1"], abs=0.05)
     assert measured["l_vc3f_ph"] == pytest.approx(expected["VC3F"], abs=0.1)
+    band = next(entry for entry in straps.STRAPS if entry.name == "b1_band")
+    assert measured["r_b1_ohm"] == pytest.approx(straps.strap_resistance_ohm(band), abs=1e-3)
+    assert abs(measured["r_vc3f_ohm"]) < 1e-6
 
 
 # ------------------------------------------------------------------------------
@@ -171,6 +261,11 @@ def swapped(index, **change):
     {"feed": "middle"},
     {"current": 0.0},
     {"current": 1.5},
+    {"npn": "yes"},
+    {"npn": 1},
+    {"parallel": "Metal6"},
+    {"parallel": "Metal3"},
+    {"parallel": 4},
 ])
 def test_garbled_entry_fails(change):
     index = next(i for i, entry in enumerate(straps.STRAPS) if entry.name == "b1_band")

@@ -2,7 +2,8 @@
 * straps_probe.sp  strap model driven at B1 and VC3F, 1 GHz
 * ==============================================================================
 * 1 A into each core port with the coil's end grounded: imag(v) / w is the
-* inductance between the pair. The other ports float on their own nodes.
+* inductance between the pair, real(v) its resistance. The other ports float
+* on their own nodes.
 
 .include ../../models/straps.sp
 
@@ -16,6 +17,8 @@ set num_threads=1
 ac lin 1 1e9 1e9
 let l_b1_ph   = imag(v(b1))/(2*pi*1e9)*1e12
 let l_vc3f_ph = imag(v(vc3f))/(2*pi*1e9)*1e12
-print l_b1_ph l_vc3f_ph
+let r_b1_ohm   = real(v(b1))
+let r_vc3f_ohm = real(v(vc3f))
+print l_b1_ph l_vc3f_ph r_b1_ohm r_vc3f_ohm
 .endc
 .end
