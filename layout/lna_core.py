@@ -436,6 +436,11 @@ def bias(canvas):
 # row's current. The emitter bands, Metal4 under Metal5, stay clear of the
 # collector and base bars: wider ones tripled the collector-emitter wire
 # capacitance, and 20 fF from C3 to E3 made Q3's output unstable at 20 GHz.
+# In the stack's rows a TopMetal1 plate lies over the emitter plate, between
+# the base and collector bands, joined to it over each device; where a
+# TopMetal1 tab crosses a row, the row's current passes under it on Metal5
+# and Metal4 widened. Magic gives these wires no resistance, so their width
+# sets the band resistors of models/straps.py.
 RF_Y    = 268.0             # centre line in the core
 BAND_C  = (2.5, 5.5)        # Metal3, 3 um, 6 mA
 BAND_B  = (-3.7, -2.1)      # Metal3, base current only
@@ -444,6 +449,10 @@ C_MID   = 4.0
 B_MID   = -2.9
 E_MID   = 0.0
 E_PLATE = (-0.75, 0.75)     # Metal5 over the emitter bands, 3 mA
+E_TOP   = (-2.0, 2.4)       # TopMetal1 over the plate, clear of both bands
+E_UNDER = (-2.55, 2.55)     # Metal5 under a crossing tab
+E_UNDER_M4 = (-1.9, 2.3)    # Metal4 there
+TM1_SPACE = 1.64            # TM1.b
 VB2_Y   = -7.5              # VB2 under the rows
 PAD     = 8.0               # port pads on TopMetal2, 3 x 3 TopVia2
 Q1_MIDDLE = 87.5
@@ -479,15 +488,77 @@ def bands(canvas, x1, x2, kinds):
         canvas.rect("Metal4" if kind == "E" else "Metal3", x1, y1, x2, y2)
 
 
-def emitter_plate(canvas, xs, nx):
-    """Metal5 over a row's emitter band, joined over each device, so that the
-    band's 5.5 mA reaches its centre pad on two metals (0.04 ohm/sq)."""
+def emitter_plate(canvas, xs, nx, tabs=(), ends=()):
+    """Metal5 over a row's emitter band and TopMetal1 over that, joined over
+    each device, so that the band's 5.5 mA reaches its centre pad on three
+    metals. tabs: (x1, x2) of TopMetal1 of other nets that crosses the row;
+    ends: (x1, x2, top) of TopMetal1 that ends below it. Returns the
+    TopMetal1 pieces as (x1, x2)."""
     width = 1.85 * (nx - 1) + 1.4
-    canvas.strap("Metal5", xs[0] - 0.7, E_PLATE[0], xs[-1] + width - 0.7, E_PLATE[1], 2.75,
+    left, right = xs[0] - 0.7, xs[-1] + width - 0.7
+    canvas.strap("Metal5", left, E_PLATE[0], right, E_PLATE[1], 2.75,
                  "emitter plate, each half")
     for x in xs:
         canvas.via("Metal4", "Metal5", x + width / 2 - 0.7, sum(BAND_E) / 2,
                    columns=columns(width - 1.0), rows=3, current=0.92)
+
+    # TopMetal1 pieces between the tabs, each 1.64 um clear of them
+    pieces, x1 = [], left
+    for tab_left, tab_right in sorted(tabs):
+        if tab_left - TM1_SPACE > x1:
+            pieces.append((x1, snap(tab_left - TM1_SPACE)))
+        x1 = max(x1, snap(tab_right + TM1_SPACE))
+        # the current passes under the tab on Metal5 and Metal4 widened
+        if left < tab_left and tab_right < right:
+            under = (max(left, tab_left - TM1_SPACE - 2.0),
+                     min(right, tab_right + TM1_SPACE + 2.0))
+            canvas.strap("Metal5", under[0], E_UNDER[0], under[1], E_UNDER[1], 2.75,
+                         "emitter plate under a tab")
+            canvas.rect("Metal4", under[0], E_UNDER_M4[0], under[1], E_UNDER_M4[1])
+    if right > x1:
+        pieces.append((x1, right))
+    for x1, x2 in pieces:
+        # raised over TopMetal1 that ends below the row
+        for low, high in spans(x1, x2, ends, 0.0):
+            canvas.strap("TopMetal1", low, E_TOP[0], high, E_TOP[1], 2.75,
+                         "emitter top plate, each half", listed=low == x1)
+        for end_left, end_right, top in ends:
+            low, high = max(x1, end_left - TM1_SPACE), min(x2, end_right + TM1_SPACE)
+            if low < high:
+                canvas.strap("TopMetal1", low, snap(top + TM1_SPACE), high, E_TOP[1], 2.75,
+                             "emitter top plate, raised")
+
+    # TopVia1, two rows over each device where the plate is whole
+    for x in xs:
+        share = 0.92 / width
+        for x1, x2 in pieces:
+            low = max(x - 0.925, x1 + 0.42)
+            high = min(x + width - 0.475, x2 - 0.42)
+            for low, high in spans(low, high, ends, 0.42):
+                count = int((high - low + 0.42) / 0.84)
+                if count < 2:
+                    continue
+                canvas.via("Metal5", "TopMetal1", snap((low + high) / 2), 0.0,
+                           top_columns=count, top_rows=2,
+                           current=share * (high - low))
+    return pieces
+
+
+def spans(low, high, ends, inset):
+    """The stretches of (low, high) where no end below the row raises the
+    plate, each kept inset from the raised parts."""
+    cuts = sorted((end_left - TM1_SPACE, end_right + TM1_SPACE)
+                  for end_left, end_right, _ in ends)
+    found, start = [], low
+    for cut_left, cut_right in cuts:
+        if cut_right <= start or cut_left >= high:
+            continue
+        if cut_left - inset > start:
+            found.append((start, cut_left - inset))
+        start = max(start, cut_right + inset)
+    if high > start:
+        found.append((start, high))
+    return found
 
 
 def pad(canvas, bottom, x, y, current, columns=8, rows=8, top_columns=5, top_rows=5,
@@ -526,6 +597,19 @@ def reference_diodes(canvas, left, right):
 # ==============================================================================
 # Stack
 # ==============================================================================
+# TopMetal1 of other nets at the rows (rf_row, rail_pad), which the emitter
+# top plates keep clear of: tabs across a row as (x1, x2), and ends below
+# it as (x1, x2, top).
+Q1_TABS = [(101.09, 106.91)]                    # C1's tab and pad
+Q1_ENDS = [(71.5, 76.5, BAND_B[1])]             # B1
+Q2_TABS = [(163.9, 171.7),                      # RAIL
+           (218.93, 223.93), (280.61, 285.61)]  # C2
+Q2_ENDS = [(247.09, 252.91, -2.49)]             # B2's pad
+Q1_DIODES = (77.7, 97.3)    # VB1 diodes' vias at x 78.4 and 96.6
+Q1_BASE = (-4.8, -2.1)      # Metal3, 2.7 um, clear of X's Metal2
+Q1_BASE_DIODES = -1.4       # top of the base band between the diodes
+Q1_COLLECTOR = 9.0          # top of Q1's collector band, 6.5 um
+Q2_BASE = (-6.1, -2.1)      # Metal3, 4 um
 
 def stack(canvas):
     """Q1 and Q2 rows, rpk and rb2. canvas: the RF strip's frame."""
@@ -537,7 +621,13 @@ def stack(canvas):
     points["VB1"] = reference_diodes(canvas, 82.5, 92.5)
     q1_right = q1[-1] + 15.775
     bands(canvas, q1[0] - 0.975, q1_right, "CBE")
-    emitter_plate(canvas, q1, 9)
+    emitter_plate(canvas, q1, 9, tabs=Q1_TABS, ends=Q1_ENDS)
+    # base band widened down to the X strap, up between the VB1 diodes'
+    # vias; collector band up to the core's edge
+    for x1, x2 in [(q1[0] - 0.975, Q1_DIODES[0]), (Q1_DIODES[1], q1_right)]:
+        canvas.rect("Metal3", x1, Q1_BASE[0], x2, BAND_B[1])
+    canvas.rect("Metal3", Q1_DIODES[0], BAND_B[0], Q1_DIODES[1], Q1_BASE_DIODES)
+    canvas.rect("Metal3", q1[0] - 0.975, BAND_C[1], q1_right, Q1_COLLECTOR)
 
     # Q2: xq2a..f npn13G2 Nx=9
     q2 = [172.0 + 22.5 * index for index in range(6)]
@@ -545,7 +635,7 @@ def stack(canvas):
         npn(canvas, x, 9)
     q2_right = q2[-1] + 15.775
     bands(canvas, q2[0] - 0.975, q2_right, "CE")
-    emitter_plate(canvas, q2, 9)
+    emitter_plate(canvas, q2, 9, tabs=Q2_TABS, ends=Q2_ENDS)
 
     # rpk rppd 24u x 0.55u over Q2's collector band, centred; the stack's
     # 5.5 mA enters at PK, crosses the resistor and leaves both ways along C2
@@ -565,6 +655,7 @@ def stack(canvas):
     canvas.via("Metal1", "Metal3", x + 0.5, y - 0.28)
     canvas.via("Metal1", "Metal4", x + 0.5, y + 7.78)
     bands(canvas, q2[0] - 0.975, x + 1.1, "B")
+    canvas.rect("Metal3", q2[0] - 0.975, Q2_BASE[0], x + 1.1, BAND_B[1])
     canvas.rect("Metal3", x - 0.1, y - 0.5, x + 1.1, BAND_B[1])
     canvas.vwire("Metal4", x + 0.5, VB2_Y - 0.2, y + 7.78, WIRE)
     canvas.via("Metal3", "Metal4", x + 0.5, VB2_Y)

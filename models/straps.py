@@ -21,9 +21,13 @@ npn row's terminals join their net's root node (kit notes, section 4). A
 strap marked npn=True carries that resistance here, from the kit's sheet
 resistance and the same weighting, which gives the band's loss and thermal
 noise at the devices' mean: about a third of an end-fed band's end-to-end
-value and a twelfth of a centre-fed one's. A band drawn on two layers joined
-at every device takes them in parallel; its inductance keeps the named
-layer's thickness. Every other wire has its resistance from `rc`.
+value and a twelfth of a centre-fed one's. A band drawn on two or three
+layers joined at every device takes them in parallel, each at its own width;
+its inductance keeps the named layer's width and thickness. Where a tab of
+another net crosses the band, or its widths change, a section gives the
+cross-section over that stretch, and the resistance is the integral of the
+resistance per length times the square of the current along the band.
+Every other wire has its resistance from `rc`.
 
 The straps sit between each coil and the core port it reaches, in the
 subcircuit `straps`, each band's resistor after its inductor. Each coil in
@@ -109,10 +113,13 @@ class Strap:
     devices (or contacts) tapping the band evenly. feed: "end", "centre",
     or for a band the feed's distance from the band's start in um. current:
     share of the port's current the piece carries. npn: True for a band
-    that npn13G2 terminals touch, which alone gets a resistor. parallel: a
-    second layer under the strap, joined to it along its length, or None.
-    note: where it lies; the reason for a strap not placed or above
-    SHARE_AIM of its coil.
+    that npn13G2 terminals touch, which alone gets a resistor. parallel:
+    None, a second layer under the strap at its width, or a tuple of
+    (layer, width um) pairs, joined to it along its length. sections: a
+    tuple of (start um, end um, ((layer, width um), ...)), stretches from
+    the band's start where that cross-section, and no other, carries the
+    current. note: where it lies; the reason for a strap not placed or
+    above SHARE_AIM of its coil.
     """
     name: str
     port: object
@@ -125,6 +132,7 @@ class Strap:
     current: float = 1.0
     npn: bool = False
     parallel: object = None
+    sections: tuple = ()
     note: str = ""
 
 
@@ -142,12 +150,16 @@ STRAPS = [
     # ---- Q1: ports at the row's centre, x 74 to 104 ------------------------------
     Strap("b1_tab", "B1", ("lg",), "TopMetal1", 6.3, 5.0,
           note="pad on xcbe's tab up to the base band"),
-    Strap("b1_band", "B1", ("lg",), "Metal3", 146.3, 1.6, taps=6, feed=59.5, npn=True,
-          note="Q1's base band, fed at x 74"),
-    Strap("e1_band", "E1", ("le",), "Metal5", 146.3, 1.5, taps=6, feed="centre", npn=True,
-          parallel="Metal4",
-          note="Q1's emitter band, Metal5 over Metal4, fed at its centre"),
-    Strap("c1_band", "C1", ("lc1",), "Metal3", 146.3, 3.0, taps=6, feed=89.5, npn=True,
+    Strap("b1_band", "B1", ("lg",), "Metal3", 146.3, 2.7, taps=6, feed=59.5, npn=True,
+          sections=((63.175, 82.775, (("Metal3", 2.3),)),),
+          note="Q1's base band, fed at x 74; 2.3 um between the VB1 diodes"),
+    Strap("e1_band", "E1", ("le",), "TopMetal1", 146.3, 4.4, taps=6, feed="centre", npn=True,
+          parallel=(("Metal5", 1.5), ("Metal4", 1.5)),
+          sections=((55.335, 63.615, (("TopMetal1", 2.86), ("Metal5", 1.5), ("Metal4", 1.5))),
+                    (84.925, 94.025, (("Metal5", 5.1), ("Metal4", 4.2)))),
+          note="Q1's emitter band, TopMetal1 over Metal5 over Metal4, fed at its centre; "
+               "TopMetal1 raised over B1's tab and cut at C1's"),
+    Strap("c1_band", "C1", ("lc1",), "Metal3", 146.3, 6.5, taps=6, feed=89.5, npn=True,
           note="Q1's collector band, fed at x 104"),
     # ---- node X: Lc1 and Le2 to the bypass Cbyp --------------------------------
     Strap("x_strap", "X", ("lc1", "le2"), "Metal3", 121.9, 4.0, feed="centre",
@@ -155,11 +167,16 @@ STRAPS = [
     # ---- Q2 --------------------------------------------------------------------
     Strap("cp_tongue", "CP", ("ls2",), "Metal5", 5.0, 6.0,
           note="xccpl's bottom plate out to the pad"),
-    Strap("b2_band", "B2", ("ls2",), "Metal3", 136.0, 1.6, taps=6, feed=79.0, npn=True,
+    Strap("b2_band", "B2", ("ls2",), "Metal3", 136.0, 4.0, taps=6, feed=79.0, npn=True,
           note="Q2's base band, fed at x 250"),
-    Strap("e2_band", "E2", ("le2",), "Metal5", 129.3, 1.5, taps=6, feed="centre", npn=True,
-          parallel="Metal4",
-          note="Q2's emitter band, Metal5 over Metal4, fed at its centre"),
+    Strap("e2_band", "E2", ("le2",), "TopMetal1", 129.3, 4.4, taps=6, feed="centre", npn=True,
+          parallel=(("Metal5", 1.5), ("Metal4", 1.5)),
+          sections=((0.0, 2.315, (("Metal5", 1.5), ("Metal4", 1.5))),
+                    (46.265, 54.545, (("Metal5", 5.1), ("Metal4", 4.2))),
+                    (74.425, 83.525, (("TopMetal1", 3.25), ("Metal5", 1.5), ("Metal4", 1.5))),
+                    (107.945, 116.225, (("Metal5", 5.1), ("Metal4", 4.2)))),
+          note="Q2's emitter band, TopMetal1 over Metal5 over Metal4, fed at its centre; "
+               "TopMetal1 cut at the C2 tabs and raised over B2's pad"),
     Strap("pk_head", "PK", ("lpk",), "Metal1", 23.96, 0.3, taps=24, feed="centre",
           note="rpk's head under its 24 um pad, contacted along its width"),
     # ---- Q3 and the output -----------------------------------------------------
@@ -258,21 +275,70 @@ def strap_inductance_nh(strap):
                for arm, weight in pieces)
 
 
+def cross_section(strap):
+    """The band's (layer, width um) pairs in parallel, the named layer first."""
+    pairs = [(strap.layer, strap.width_um)]
+    if isinstance(strap.parallel, str):
+        pairs.append((strap.parallel, strap.width_um))
+    elif strap.parallel is not None:
+        pairs.extend(strap.parallel)
+    return pairs
+
+
+def resistance_per_um(pairs):
+    """Resistance per length of layers in parallel, mohm/um."""
+    return 1.0 / sum(width / SHEET_MOHM[layer] for layer, width in pairs)
+
+
 def sheet_resistance_mohm(strap):
-    """Sheet resistance of the strap's layer, or of its two layers in
-    parallel, mohm/sq."""
+    """Sheet resistance of the strap's layers in parallel over its width,
+    mohm/sq."""
     check(strap)
-    sheets = [SHEET_MOHM[strap.layer]]
-    if strap.parallel is not None:
-        sheets.append(SHEET_MOHM[strap.parallel])
-    return 1.0 / sum(1.0 / sheet for sheet in sheets)
+    return resistance_per_um(cross_section(strap)) * strap.width_um
+
+
+def current_profile(strap):
+    """(start um, end um, share of the port current) along the strap, from
+    its start: a band's current falls by 1/taps at each device beyond the
+    feed; a centre-fed run carries half its current each way."""
+    check(strap)
+    length = strap.length_um
+    if strap.taps is None:
+        share = 1.0 if strap.feed == "end" else 0.5
+        return [(0.0, length, share * strap.current)]
+    feed = {"end": 0.0, "centre": length / 2}.get(strap.feed, strap.feed)
+    points = sorted({0.0, feed, length}
+                    | {(index + 0.5) * length / strap.taps for index in range(strap.taps)})
+    profile = []
+    for start, end in zip(points, points[1:]):
+        middle = (start + end) / 2
+        taps = [(index + 0.5) * length / strap.taps for index in range(strap.taps)]
+        if middle < feed:
+            beyond = sum(1 for tap in taps if tap < middle)
+        else:
+            beyond = sum(1 for tap in taps if tap > middle)
+        profile.append((start, end, beyond / strap.taps * strap.current))
+    return profile
 
 
 def strap_resistance_ohm(strap):
     """Resistance of the strap from its feed to its load or the devices'
-    mean, with the weighting of its inductance, ohm."""
-    sheet = sheet_resistance_mohm(strap) * 1e-3
-    return sum(sheet * arm / strap.width_um * weight for arm, weight in arms(strap))
+    mean, with the weighting of its inductance: the integral of the
+    resistance per length times the square of the current share, ohm."""
+    check(strap)
+    main = resistance_per_um(cross_section(strap))
+    edges = {0.0, strap.length_um}
+    for start, end, _ in strap.sections:
+        edges |= {start, end}
+    total = 0.0
+    for start, end, share in current_profile(strap):
+        cuts = sorted(edge for edge in edges | {start, end} if start <= edge <= end)
+        for low, high in zip(cuts, cuts[1:]):
+            middle = (low + high) / 2
+            per_um = next((resistance_per_um(pairs) for first, last, pairs in strap.sections
+                           if first <= middle <= last), main)
+            total += per_um * 1e-3 * (high - low) * share ** 2
+    return total
 
 
 # ==============================================================================
@@ -299,10 +365,36 @@ def check(strap):
         raise StrapError(f"{where}: unknown layer {strap.layer!r}")
     if strap.layer not in SHEET_MOHM:
         raise StrapError(f"{where}: no sheet resistance for {strap.layer!r}")
-    if strap.parallel is not None:
+    if isinstance(strap.parallel, str):
         if strap.parallel not in SHEET_MOHM or strap.parallel == strap.layer:
             raise StrapError(f"{where}: parallel layer {strap.parallel!r} is no other layer "
                              f"with a sheet resistance")
+    elif strap.parallel is not None:
+        if not isinstance(strap.parallel, tuple) or not strap.parallel:
+            raise StrapError(f"{where}: parallel {strap.parallel!r} is no layer and no "
+                             f"tuple of (layer, width) pairs")
+        check_pairs(where, "parallel", strap.parallel)
+        named = [strap.layer] + [pair[0] for pair in strap.parallel]
+        if len(set(named)) != len(named):
+            raise StrapError(f"{where}: parallel {strap.parallel!r} repeats a layer")
+    if not isinstance(strap.sections, tuple):
+        raise StrapError(f"{where}: sections {strap.sections!r} is no tuple")
+    last = 0.0
+    for section in strap.sections:
+        if not (isinstance(section, tuple) and len(section) == 3):
+            raise StrapError(f"{where}: section {section!r} is no (start, end, pairs)")
+        start, end, pairs = section
+        if not (all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                    and math.isfinite(value) for value in (start, end))
+                and last <= start < end <= strap.length_um):
+            raise StrapError(f"{where}: section {start!r} to {end!r} um is not on the band, "
+                             f"in order and apart")
+        if not isinstance(pairs, tuple) or not pairs:
+            raise StrapError(f"{where}: section at {start!r} um has no layers")
+        check_pairs(where, "section", pairs)
+        if len({pair[0] for pair in pairs}) != len(pairs):
+            raise StrapError(f"{where}: section at {start!r} um repeats a layer")
+        last = end
     if not isinstance(strap.npn, bool):
         raise StrapError(f"{where}: npn {strap.npn!r} is not True or False")
     if not positive(strap.length_um):
@@ -323,6 +415,14 @@ def check(strap):
         raise StrapError(f"{where}: current share {strap.current!r} is not in (0, 1]")
     if not isinstance(strap.note, str) or (strap.port is None and not strap.note.strip()):
         raise StrapError(f"{where}: a strap not placed needs its reason")
+
+
+def check_pairs(where, field, pairs):
+    for pair in pairs:
+        if not (isinstance(pair, tuple) and len(pair) == 2 and pair[0] in SHEET_MOHM
+                and positive(pair[1])):
+            raise StrapError(f"{where}: {field} {pair!r} is no (layer with a sheet "
+                             f"resistance, positive width um)")
 
 
 def check_table(straps):
@@ -481,7 +581,10 @@ def comment(text, indent):
 def layers(strap):
     if strap.parallel is None:
         return strap.layer
-    return f"{strap.layer} over {strap.parallel}"
+    if isinstance(strap.parallel, str):
+        return f"{strap.layer} over {strap.parallel}"
+    under = " over ".join(f"{layer} {width:g}" for layer, width in strap.parallel)
+    return f"{strap.layer} over {under}"
 
 
 def describe(strap):
@@ -494,6 +597,9 @@ def describe(strap):
         text += f"band of {strap.taps} fed at {strap.feed:g} um"
     if strap.current != 1.0:
         text += f", {strap.current:g} of the current"
+    if strap.sections:
+        count = len(strap.sections)
+        text += f", {count} section{'s' if count > 1 else ''}"
     return text
 
 

@@ -114,6 +114,46 @@ def test_band_resistance_known_answers():
                                              npn=True)) == pytest.approx(1.487037, rel=1e-6)
 
 
+def test_three_layer_band_known_answers():
+    # TopMetal1 4 um over Metal5 2 um over Metal4 2 um: 4/18 + 2/88 + 2/88
+    # = 0.267677 um/mohm, 3.735849 mohm/um; 100 um end-fed run 0.373585 ohm,
+    # a centre-fed band of six 19/216 of it, 0.032862 ohm
+    def band(**rest):
+        return straps.strap_resistance_ohm(strap(layer="TopMetal1", length_um=100.0,
+                                                 width_um=4.0, npn=True,
+                                                 parallel=(("Metal5", 2.0), ("Metal4", 2.0)),
+                                                 **rest))
+    assert band() == pytest.approx(0.373585, rel=1e-5)
+    assert band(taps=6, feed="centre") == pytest.approx(0.032862, rel=1e-4)
+    # over its width, 14.943 mohm/sq
+    assert straps.sheet_resistance_mohm(strap(layer="TopMetal1", width_um=4.0,
+                                              parallel=(("Metal5", 2.0), ("Metal4", 2.0)))) \
+        == pytest.approx(14.9434, rel=1e-4)
+
+
+def test_section_known_answers():
+    # 100 um x 1 um Metal3, 2 um wide from 40 to 60 um. End-fed run:
+    # 8.8 x 0.8 + 0.088 x 20 / 2 = 7.92 ohm. End-fed band of four (taps at
+    # 12.5, 37.5, 62.5, 87.5): 0.088 x (12.5 + 25 x 0.5625 + 2.5 x 0.25
+    # + 20 x 0.25 / 2 + 2.5 x 0.25 + 25 x 0.0625) = 0.088 x 31.875 = 2.805 ohm,
+    # 3.025 ohm without the section
+    wide = ((40.0, 60.0, (("Metal3", 2.0),)),)
+    def band(**rest):
+        return straps.strap_resistance_ohm(strap(layer="Metal3", length_um=100.0,
+                                                 width_um=1.0, npn=True, **rest))
+    assert band(sections=wide) == pytest.approx(7.92, rel=1e-9)
+    assert band(taps=4, sections=wide) == pytest.approx(2.805, rel=1e-9)
+    assert band(taps=4) == pytest.approx(3.025, rel=1e-9)
+    # a section with the band's own cross-section changes nothing
+    same = ((10.0, 30.0, (("Metal3", 1.0),)),)
+    assert band(taps=6, feed=30.0, sections=same) == pytest.approx(band(taps=6, feed=30.0),
+                                                                   rel=1e-12)
+    # inductance keeps the named layer's width
+    plain = strap(layer="Metal3", length_um=100.0, width_um=1.0)
+    assert straps.strap_inductance_nh(replace(plain, sections=wide)) == \
+        pytest.approx(straps.strap_inductance_nh(plain), rel=1e-12)
+
+
 def test_run_resistance_known_answers():
     # 20 um x 0.4 um: 50 squares; Metal1 5.5 ohm, TopMetal1 0.9 ohm, centre-fed
     # two halves in parallel 0.225 ohm, half the current a quarter
@@ -266,6 +306,21 @@ def swapped(index, **change):
     {"parallel": "Metal6"},
     {"parallel": "Metal3"},
     {"parallel": 4},
+    {"parallel": ()},
+    {"parallel": (("Metal6", 1.0),)},
+    {"parallel": (("Metal4", 0.0),)},
+    {"parallel": (("Metal4", 1.0), ("Metal4", 1.0))},
+    {"parallel": (("Metal3", 1.0),)},
+    {"parallel": ("Metal4", 1.0)},
+    {"sections": [(10.0, 20.0, (("Metal3", 2.0),))]},
+    {"sections": ((20.0, 10.0, (("Metal3", 2.0),)),)},
+    {"sections": ((10.0, 200.0, (("Metal3", 2.0),)),)},
+    {"sections": ((10.0, 30.0, (("Metal3", 2.0),)), (20.0, 40.0, (("Metal4", 2.0),)))},
+    {"sections": ((10.0, 20.0, ()),)},
+    {"sections": ((10.0, 20.0, (("Metal7", 2.0),)),)},
+    {"sections": ((10.0, 20.0, (("Metal3", 2.0), ("Metal3", 1.0))),)},
+    {"sections": ((float("nan"), 20.0, (("Metal3", 2.0),)),)},
+    {"sections": ((10.0, 20.0),)},
 ])
 def test_garbled_entry_fails(change):
     index = next(i for i, entry in enumerate(straps.STRAPS) if entry.name == "b1_band")
