@@ -3,6 +3,7 @@
 # model.py  transistor runs, model fit, then the model
 # ==============================================================================
 
+import importlib.util
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +26,11 @@ from pufstacklna.trim import CODES, TARGET_A, TrimError, choose_code
 from pufstacklna.twotone import (TwoToneError, swept_intercept_dbm,
                                  tone_powers, two_tone_intercepts)
 from pufstacklna.wrdata import WrdataError, column, read_wrdata
+
+# the trim bench, for its code sweep deck and its reading of it
+_spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+trim_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trim_bench)
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -207,17 +213,11 @@ def main():
         seconds += cpu
         return output
 
-    # idle current at every code, then the production trim
-    control = []
-    for code in CODES:
-        control += code_lines(code, vdd)
-        control += ["op", f"let current{code} = i(vcore)",
-                    f"print current{code}"]
-    deck = transistor_deck(folder, "codes", header, netlist, vdd,
-                           SPARAMETER_PORTS, control)
-    names = [f"current{code}" for code in CODES]
-    values = scalars(run(deck), names)
-    readings = [(code, values[f"current{code}"]) for code in CODES]
+    # idle current at every code from the trim bench's code sweep, then the
+    # production trim; an operating point per code failed at one code
+    readings = trim_bench.collect_readings(
+        run(trim_bench.write_deck(folder, header, netlist, vdd, corner)),
+        folder / "readings.txt")
     code = choose_code(readings, TARGET_A)
     current = dict(readings)
     model.check_held_out(HELD_OUT_CODES, [code, *GAIN_CODES])

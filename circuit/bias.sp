@@ -111,11 +111,12 @@ xcap1c     VB1 VSS               cap_cmim      w=75u l=75u                   ; l
 * ------------------------------------------------------------------------------
 * VB2, divider for Q2
 * ------------------------------------------------------------------------------
-* VB2/RAIL = 14/15, from fourteen bottom segments equal to the top one, so
-* that the head resistance and the sheet corner cancel. It puts X near 0.7 V
-* at slow_cold, where Q1's base-collector junction sets the floor. Retune the
-* ratio with the top segment's length (8.49u is 2.25k, each 0.1u about 26 ohm).
-xtop       RAIL VB2 VSS           rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
+* VB2/RAIL = 0.944, fourteen bottom segments under a shorter top one, so
+* that the head resistance and the sheet corner nearly cancel. It puts X
+* near 0.71 V at slow_cold, where Q1's base-collector junction sets the
+* floor. Retune the ratio with the top segment's length (8.49u is 2.25k,
+* each 0.1u about 26 ohm).
+xtop       RAIL VB2 VSS           rppd          w=1u l=7.0u b=0               ; 7 squares, 1.87k
 xbottom1  VB2 bottom1 VSS       rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
 xbottom2  bottom1 bottom2 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k
 xbottom3  bottom2 bottom3 VSS   rppd          w=1u l=8.49u b=0              ; 8.5 squares, 2.25k

@@ -34,9 +34,9 @@ xq3c C3 VB3 E3 VSS npn13G2 Nx=8
 * ------------------------------------------------------------------------------
 * Collector feed and output
 * ------------------------------------------------------------------------------
-* 100 ohm, 0.48 V at 4.8 mA, keeps Q3 off saturation at slow_cold and
+* 90 ohm, 0.43 V at 4.8 mA, keeps Q3 off saturation at slow_cold and
 * under 1.5 V at code 0 at 1.89 V
-xrfeed VDD VC3F VSS rppd w=8u l=2.80u
+xrfeed VDD VC3F VSS rppd w=8u l=2.5u
 
 * 20 pF VC3F decoupling
 xcvc3a VC3F VSS cap_cmim w=57.68u l=57.68u

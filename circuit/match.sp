@@ -13,7 +13,7 @@ xl1 RFIN N1 coil ind=0.216n
 xc1 N1 M cap_cmim w=40.93u l=40.93u
 
 * shunt resonator; L2 shares its value with its strap to VB1's capacitors
-xl2 M VB1 coil ind={2.44n*coil_l2}
+xl2 M VB1 coil ind={2.3n*coil_l2}
 xc2 M VSS cap_cmim w=12.60u l=12.60u
 
 .ends match

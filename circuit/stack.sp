@@ -22,8 +22,9 @@ xq1d C1 B1 E1 VSS npn13G2 Nx=9
 xq1e C1 B1 E1 VSS npn13G2 Nx=9
 xq1f C1 B1 E1 VSS npn13G2 Nx=9
 
-* last ladder resonator, 0.35 pF; kept small, since it lowers Q1's fT
-xcbe B1 E1 cap_cmim w=15.24u l=15.24u
+* last ladder resonator, 0.32 pF; kept small, since it lowers Q1's fT,
+* and no smaller, since it steadies Q1's input against fT over corners
+xcbe B1 E1 cap_cmim w=14.5u l=14.5u
 
 * ------------------------------------------------------------------------------
 * Node X and the coupling into Q2

@@ -223,17 +223,20 @@ def pmos_mirror(canvas):
 # Bias: VB2 divider
 # ==============================================================================
 DIVIDER_PITCH = 2.6
+TOP_LENGTH    = 7.0         # xtop, um
 
 
 def divider(canvas):
-    """xtop and xbottom1..14, rppd 1u x 8.49u each, as a meander over a tie
-    rail. Returns the RAIL and VB2 points."""
+    """xtop, rppd 1u x 7u, and xbottom1..14, 1u x 8.49u each, as a meander
+    over a tie rail; xtop's head at RAIL is lower. Returns the RAIL and VB2
+    points."""
     count = 15
     tie_rail(canvas, -1.0, (count - 1) * DIVIDER_PITCH + 2.0, "ptap1")
     base = 2.5
     for index in range(count):
         x = index * DIVIDER_PITCH
-        canvas.place("rppd", {"w": "1u", "l": "8.49u", "b": 0}, x, base)
+        length = TOP_LENGTH if index == 0 else 8.49
+        canvas.place("rppd", {"w": "1u", "l": "%gu" % length, "b": 0}, x, base)
         if index == count - 1:
             break
         # heads joined at the bottom after an even index, at the top after odd
@@ -241,7 +244,7 @@ def divider(canvas):
         canvas.hwire("Metal1", x + 0.02, x + DIVIDER_PITCH + 0.98, y, 0.3)
     last = (count - 1) * DIVIDER_PITCH
     canvas.rect("Metal1", last + 0.02, RAIL_TOP - 0.05, last + 0.98, base - 0.13)   # to VSS
-    return {"RAIL": (0.5, base + 8.77), "VB2": (1.8, base - 0.28)}
+    return {"RAIL": (0.5, base + TOP_LENGTH + 0.28), "VB2": (1.8, base - 0.28)}
 
 
 # ==============================================================================
@@ -779,11 +782,11 @@ def floor_reference(canvas):
 
 
 def feed(canvas, x, y):
-    """xrfeed rppd 8u x 2.8u (buffer.sp), turned: VC3F left, RAIL right. Each
+    """xrfeed rppd 8u x 2.5u (buffer.sp), turned: VC3F left, RAIL right. Each
     head takes Q3's 4.8 mA and the floor's along its 8 um (0.65 mA/um of
     Metal1) into a stack of 144 cuts a level; RAIL's, behind the switch, has
     180 and 32 TopVia1 and 8 TopVia2."""
-    length = 2.8
+    length = 2.5
     canvas.place("rppd", {"w": "8u", "l": "%gu" % length, "b": 0}, x, y, rotation=90)
     # turned by 90 degrees the heads lie at x - length - 0.28 and x + 0.28
     canvas.rect("Metal1", x + 0.13, y + 0.02, x + 4.5, y + 7.98)
@@ -1248,7 +1251,7 @@ PORTS = ["VDD", "VSS", "EN", "RAIL", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3",
 # side, top plate, bottom plate, left edge
 RF_CAPS = [
     (57.68, "X", "VSS", 9.0),           # xcbypa (stack.sp)
-    (15.24, "B1", "E1", 70.68),         # xcbe
+    (14.5, "B1", "E1", 71.05),          # xcbe, centred where the 15.24 um one was
     (36.99, "C1", "CP", 89.92),         # xccpl
     (57.68, "X", "RAIL", 130.91),       # xcbypb
     (57.68, "C2", "E3", 192.59),        # xcc3a (buffer.sp)
