@@ -491,12 +491,13 @@ def emitter_plate(canvas, xs, nx):
 
 
 def pad(canvas, bottom, x, y, current, columns=8, rows=8, top_columns=5, top_rows=5,
-        top2=3, size=PAD):
+        top2=3, top2_rows=None, size=PAD):
     """Port pad on TopMetal2 over a via stack from bottom, centred at (x, y).
     The coil lands here, so every cut level is an array: an emitter pad's
     resistance shows at the base multiplied by beta, as a capacitance."""
     canvas.via(bottom, "TopMetal2", x, y, columns=columns, rows=rows, top_columns=top_columns,
-               top_rows=top_rows, top2_columns=top2, top2_rows=top2, current=current)
+               top_rows=top_rows, top2_columns=top2, top2_rows=top2_rows or top2,
+               current=current)
     canvas.rect("TopMetal2", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     return ("TopMetal2",) + canvas.absolute(x, y)
 
@@ -1196,20 +1197,31 @@ def rf_row(canvas):
     tie_rail(canvas.frame(0, sum(CHANNEL_RAIL) / 2 - (RAIL_BOTTOM + RAIL_TOP) / 2), 2.0, 418.0,
              "ptap1")
 
-    # ---- X: both bypass tops on Metal2 and Metal3 straps in the channel,
-    # the pad midway so that each half of Cbyp sees 0.7 ohm -----------------
+    # ---- X: both bypass tops on a strap of Metal2 to Metal5 in the channel,
+    # its layers joined by stacks along it, the pad midway ---------------------
+    # Metal4 stops at VB1's riser and Metal5 at E1's and CP's straps; the tabs
+    # are 9 um wide, xcbypb's stopping 1.64 um short of RAIL's TopMetal1.
     x_middle = sum(X_STRAP) / 2
-    canvas.rect("Metal2", 35.0, X_STRAP[0], 162.5, X_STRAP[1] + 1.3)
-    canvas.rect("Metal3", 35.0, X_STRAP[0], 162.5, X_STRAP[1])
-    for x in [37.84, 159.75]:
-        canvas.strap("TopMetal1", x - 2.5, ROW_RF_TOP - 0.8, x + 2.5, X_STRAP[1], 0.0, "X tab")
-        canvas.via("Metal2", "TopMetal1", x, x_middle, columns=8, rows=8, top_columns=5,
-                   top_rows=5)
-    canvas.via("Metal2", "TopMetal1", 96.5, x_middle, columns=8, rows=8, top_columns=5,
-               top_rows=5)
-    # smaller pad here, between E1's pad and xccpl's plate
-    canvas.via("TopMetal1", "TopMetal2", 96.5, x_middle, top2_columns=2, top2_rows=2)
-    canvas.rect("TopMetal2", 94.0, x_middle - 2.5, 99.0, x_middle + 2.5)
+    canvas.rect("Metal2", 33.0, X_STRAP[0], 162.5, X_STRAP[1] + 1.3)
+    canvas.rect("Metal3", 33.0, X_STRAP[0], 162.5, X_STRAP[1])
+    for x1, x2 in [(33.0, 85.5), (89.5, 162.5)]:
+        canvas.rect("Metal4", x1, X_STRAP[0], x2, X_STRAP[1])
+    for x1, x2 in [(33.0, 79.0), (87.3, 117.0), (125.0, 162.5)]:
+        canvas.rect("Metal5", x1, X_STRAP[0], x2, X_STRAP[1])
+    for x in [46.0, 54.0, 62.0, 70.0, 77.0, 91.5, 102.0, 109.0, 115.0, 128.0, 136.0, 144.0,
+              152.0]:
+        canvas.via("Metal2", "Metal5", x, x_middle, columns=8, rows=8)
+    for x1, x2, x in [(33.34, 42.34, 37.84), (153.25, 162.25, 157.75)]:
+        canvas.strap("TopMetal1", x1, ROW_RF_TOP - 0.8, x2, X_STRAP[1], 0.0, "X tab")
+        canvas.via("Metal2", "TopMetal1", x, x_middle, columns=8, rows=8, top_columns=10,
+                   top_rows=4)
+    # pad: TopMetal1 from E1's to xccpl's tab, TopMetal2 one TopVia2 pitch
+    # larger than the cuts
+    canvas.via("Metal2", "TopMetal1", 96.3, x_middle, columns=8, rows=8, top_columns=7,
+               top_rows=4)
+    canvas.rect("TopMetal1", 93.1, 256.0, 99.4, 262.5)
+    canvas.via("TopMetal1", "TopMetal2", 96.5, x_middle, top2_columns=3, top2_rows=3)
+    canvas.rect("TopMetal2", 93.55, x_middle - 2.95, 99.45, x_middle + 2.95)
     ports["X"] = ("TopMetal2", 96.5, x_middle)
 
     # ---- Q1: B1 and E1 from xcbe, C1 from xccpl, CP at xccpl's bottom ---------
@@ -1219,17 +1231,23 @@ def rf_row(canvas):
     tab(canvas, 74.0, RF_Y + BAND_B[1], 0.0, "B1 tab")
     canvas.via("Metal3", "TopMetal1", 74.0, 264.0, columns=8, rows=8, top_columns=5,
                top_rows=3)
-    ports["B1"] = pad(canvas, "TopMetal1", 74.0, x_middle, 0.0)
-    # E1: Q1's 5.5 mA from the plate's centre down to xcbe and up to the pad
+    ports["B1"] = pad(canvas, "TopMetal1", 74.0, x_middle, 0.0, top2=4, top2_rows=3)
+    # E1: Q1's 5.5 mA from the plate's centre down to xcbe and up to the pad;
+    # the strap and a patch under the pad rise to one TopMetal1 plate
     canvas.strap("Metal5", 80.0, ROW_RF_TOP, 86.3, RF_Y + E_PLATE[0] + 0.1, 5.5,
                  "E1 from xcbe")
-    ports["E1"] = pad(canvas, "Metal5", Q1_MIDDLE, RF_Y + E_MID, 5.5, top_rows=1)
+    canvas.rect("Metal5", 83.5, 262.9, 91.0, RF_Y + E_PLATE[1])
+    canvas.via("Metal5", "TopMetal1", 83.15, 259.7, top_columns=7, top_rows=8, current=5.5)
+    canvas.via("Metal5", "TopMetal1", 87.0, 265.95, top_columns=8, top_rows=6, current=5.5)
+    canvas.rect("TopMetal1", 79.9, 256.0, 91.4, 271.9)
+    ports["E1"] = pad(canvas, "TopMetal1", Q1_MIDDLE, RF_Y + E_MID, 5.5, top2=4)
     c_band = RF_Y + C_MID
     tab(canvas, 104.0, C_PAD_Y + 3.0, 5.5, "C1 tab")
     band_stack(canvas, 104.0, c_band, 5.5)
-    ports["C1"] = pad(canvas, "TopMetal1", 104.0, C_PAD_Y, 5.5)
+    ports["C1"] = pad(canvas, "TopMetal1", 104.0, C_PAD_Y, 5.5, top2=4)
     canvas.rect("Metal5", 118.0, ROW_RF_TOP, 124.0, X_STRAP[1] + 1.0)
-    ports["CP"] = pad(canvas, "Metal5", 121.0, x_middle, 0.0)
+    ports["CP"] = pad(canvas, "Metal5", 121.0, x_middle, 0.0, top_columns=7, top_rows=7,
+                      top2=4, top2_rows=3)
 
     # diodes' return: the channel rail meets the VSS grid beside E1's pad,
     # its TopVia2 above the plate's 1.64 um TopMetal1 spacing
@@ -1243,6 +1261,11 @@ def rf_row(canvas):
     for x in [221.43, 283.11]:
         tab(canvas, x, c_band + 1.2, 0.0, "C2 tab")
         band_stack(canvas, x, c_band, 2.75)
+    # the band doubled on Metal4 and Metal5 from tab to tab
+    for layer in ["Metal4", "Metal5"]:
+        canvas.rect(layer, 219.2, RF_Y + BAND_C[0], 285.4, RF_Y + BAND_C[1])
+    for x in [228.0, 236.0, 244.0, 252.0, 260.0, 268.0, 276.0]:
+        canvas.via("Metal3", "Metal5", x, c_band, columns=16, rows=6, current=2.75)
     ports["E2"] = pad(canvas, "Metal5", Q2_MIDDLE, RF_Y + E_MID, 5.5, top_rows=1)
     canvas.rect("Metal3", 246.0, 260.8, 254.0, RF_Y + BAND_B[1])
     ports["B2"] = pad(canvas, "Metal3", 250.0, 262.6, 0.0, rows=6, top_rows=3)
@@ -1261,19 +1284,32 @@ def rf_row(canvas):
     for x in [327.0]:
         canvas.via("Metal4", "Metal5", x, RF_Y, columns=6, rows=3, current=2.4)
     canvas.via("Metal4", "Metal5", Q3_MIDDLE, RF_Y, columns=10, rows=3, current=4.8)
-    ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y - 1.35, 4.8)
+    # the feed doubled on TopMetal1, 1.64 um above the plates
+    canvas.strap("TopMetal1", 300.0, 256.1, 354.0, 262.2, 4.8, "E3 feed on TopMetal1")
+    canvas.rect("TopMetal1", 340.0, 256.1, 354.0, RF_Y + E_PLATE[1])
+    canvas.via("Metal5", "TopMetal1", 320.5, 259.7, top_columns=44, top_rows=5, current=4.8)
+    canvas.via("Metal5", "TopMetal1", 347.0, 260.55, top_columns=16, top_rows=8, current=4.8)
+    ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y - 1.35, 4.8, top2=4)
     # C3: xcout's top to Q3's collector band, RFOUT at its bottom plate
     tab(canvas, 368.0, C_PAD_Y + 3.0, 4.8, "C3 tab")
     band_stack(canvas, 368.0, c_band, 4.8)
-    ports["C3"] = pad(canvas, "TopMetal1", 368.0, C_PAD_Y, 4.8)
-    # RFOUT low in the channel and small, clear of VB3's line
-    canvas.rect("Metal5", 373.8, 230.0, 378.8, 260.2)
-    ports["RFOUT"] = pad(canvas, "Metal5", 376.3, 258.0, 0.0, top_columns=2, top_rows=2,
-                         top2=2, size=5.0)
+    ports["C3"] = pad(canvas, "TopMetal1", 368.0, C_PAD_Y, 4.8, top2=4)
+    # RFOUT low in the channel: the plate's edge strap doubled on TopMetal1
+    # between the plates' 1.64 um spacings, the pad above them
+    canvas.rect("Metal5", 373.8, 230.0, 380.5, 261.2)
+    canvas.rect("TopMetal1", 375.55, 231.0, 380.2, 262.0)
+    canvas.rect("TopMetal1", 372.6, 256.1, 380.2, 262.0)
+    canvas.via("Metal5", "TopMetal1", 377.87, 243.0, top_columns=5, top_rows=28)
+    canvas.via("TopMetal1", "TopMetal2", 376.4, 259.05, top2_columns=3, top2_rows=3)
+    canvas.rect("TopMetal2", 373.45, 256.1, 379.35, 262.0)
+    ports["RFOUT"] = ("TopMetal2",) + canvas.absolute(376.3, 258.0)
     # VB3: xcap3b's top to a 2 um Metal3 line that reaches Q3's base band
     tab(canvas, 386.0, VB3_LINE[1], 0.0, "VB3 tab")
-    canvas.via("Metal3", "TopMetal1", 386.0, sum(VB3_LINE) / 2, columns=8, rows=4,
+    canvas.via("Metal3", "TopMetal1", 386.0, sum(VB3_LINE) / 2, columns=10, rows=4,
                top_columns=5, top_rows=2)
+    # doubled on Metal4 from Q3's base band to the tab
+    canvas.rect("Metal4", 370.0, VB3_LINE[0], 388.0, VB3_LINE[1])
+    canvas.via("Metal3", "Metal4", 372.5, sum(VB3_LINE) / 2, columns=10, rows=4)
     canvas.rect("Metal3", 319.0, VB3_LINE[0], 375.2, RF_Y + BAND_B[1])
     # VC3F: from xrfeed up the right column on TopMetal1 to the floor devices'
     # collector band (4.8 mA, 5 um)
@@ -1281,7 +1317,7 @@ def rf_row(canvas):
     canvas.strap("TopMetal1", 449.0, 180.0, 454.0, c_top + 4.5, 4.8, "VC3F up the right column")
     canvas.strap("TopMetal1", 405.0, c_top, 454.0, c_top + 4.5, 4.8, "VC3F to the floor devices")
     band_stack(canvas, 410.67, c_band, 3.0)
-    ports["VC3F"] = pad(canvas, "TopMetal1", 410.67, C_PAD_Y, 4.8)
+    ports["VC3F"] = pad(canvas, "TopMetal1", 410.67, C_PAD_Y, 4.8, top2=4)
     return ports
 
 
