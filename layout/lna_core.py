@@ -1188,6 +1188,24 @@ def rf_row(canvas):
             # the plate's own return to the VSS grid; xcap3b's, past the
             # tie rail, inside the grid's corner by re3
             finger = snap(x + side * (0.8 if top == "VB3" else 0.2))
+            if top == "VB3":
+                # xcap3b's return beside the grid's corner by re3, 14 um wide:
+                # it decouples Q3's base
+                canvas.rect("Metal5", finger - 8.2, ROW_RF_TOP, finger + 5.8, 262.0)
+                canvas.rect("TopMetal1", finger - 8.2, 256.0, finger + 5.8, 262.4)
+                canvas.rect("TopMetal2", finger - 8.2, 248.0, finger + 5.8, 262.0)
+                canvas.via("Metal5", "TopMetal2", finger - 1.2, 259.0, top_columns=16,
+                           top_rows=6, top2_columns=7, top2_rows=3)
+                continue
+            if top == "X":
+                # xcbypa's return, 17 um wide: it closes X's bypass
+                canvas.rect("Metal5", finger - 8.5, ROW_RF_TOP, finger + 8.5, 263.0)
+                canvas.rect("TopMetal1", finger - 8.65, 255.7, finger + 8.65, 263.0)
+                canvas.via("Metal1", "Metal5", finger, sum(CHANNEL_RAIL) / 2, columns=3, rows=3)
+                canvas.rect("TopMetal2", finger - 8.5, 248.0, finger + 8.5, 263.0)
+                canvas.via("Metal5", "TopMetal2", finger, 259.3, top_columns=20, top_rows=8,
+                           top2_columns=8, top2_rows=3)
+                continue
             canvas.rect("Metal5", finger - 2.2, ROW_RF_TOP, finger + 2.2, 259.4)
             if top != "VB3":
                 canvas.via("Metal1", "Metal5", finger, sum(CHANNEL_RAIL) / 2, columns=3, rows=3)
@@ -1199,19 +1217,24 @@ def rf_row(canvas):
 
     # ---- X: both bypass tops on a strap of Metal2 to Metal5 in the channel,
     # its layers joined by stacks along it, the pad midway ---------------------
-    # Metal4 stops at VB1's riser and Metal5 at E1's and CP's straps; the tabs
-    # are 9 um wide, xcbypb's stopping 1.64 um short of RAIL's TopMetal1.
+    # Each plate's tab stands at its end nearest the pad, 9 um wide. Metal4
+    # stops at VB1's riser and Metal5 at E1's and CP's straps; Metal2 to
+    # Metal4 widen down to the capacitors' plates except round the diodes'
+    # VSS stack.
     x_middle = sum(X_STRAP) / 2
-    canvas.rect("Metal2", 33.0, X_STRAP[0], 162.5, X_STRAP[1] + 1.3)
-    canvas.rect("Metal3", 33.0, X_STRAP[0], 162.5, X_STRAP[1])
-    for x1, x2 in [(33.0, 85.5), (89.5, 162.5)]:
-        canvas.rect("Metal4", x1, X_STRAP[0], x2, X_STRAP[1])
-    for x1, x2 in [(33.0, 79.0), (87.3, 117.0), (125.0, 162.5)]:
+    canvas.rect("Metal2", 56.0, X_STRAP[0], 142.0, X_STRAP[1] + 1.3)
+    for layer, spans in [("Metal2", [(56.0, 110.0), (114.0, 142.0)]),
+                         ("Metal3", [(56.0, 110.0), (114.0, 142.0)]),
+                         ("Metal4", [(56.0, 85.5), (89.5, 110.0), (114.0, 142.0)])]:
+        for x1, x2 in spans:
+            canvas.rect(layer, x1, 255.3, x2, X_STRAP[1])
+    canvas.rect("Metal3", 56.0, X_STRAP[0], 142.0, X_STRAP[1])
+    canvas.rect("Metal4", 89.5, X_STRAP[0], 142.0, X_STRAP[1])
+    for x1, x2 in [(56.0, 79.0), (87.3, 117.0), (125.0, 142.0)]:
         canvas.rect("Metal5", x1, X_STRAP[0], x2, X_STRAP[1])
-    for x in [46.0, 54.0, 62.0, 70.0, 77.0, 91.5, 102.0, 109.0, 115.0, 128.0, 136.0, 144.0,
-              152.0]:
+    for x in [69.0, 77.0, 91.5, 102.0, 108.0, 115.0, 127.0]:
         canvas.via("Metal2", "Metal5", x, x_middle, columns=8, rows=8)
-    for x1, x2, x in [(33.34, 42.34, 37.84), (153.25, 162.25, 157.75)]:
+    for x1, x2, x in [(57.1, 66.1, 61.6), (131.5, 140.5, 136.0)]:
         canvas.strap("TopMetal1", x1, ROW_RF_TOP - 0.8, x2, X_STRAP[1], 0.0, "X tab")
         canvas.via("Metal2", "TopMetal1", x, x_middle, columns=8, rows=8, top_columns=10,
                    top_rows=4)
@@ -1305,11 +1328,14 @@ def rf_row(canvas):
     ports["RFOUT"] = ("TopMetal2",) + canvas.absolute(376.3, 258.0)
     # VB3: xcap3b's top to a 2 um Metal3 line that reaches Q3's base band
     tab(canvas, 386.0, VB3_LINE[1], 0.0, "VB3 tab")
-    canvas.via("Metal3", "TopMetal1", 386.0, sum(VB3_LINE) / 2, columns=10, rows=4,
+    canvas.via("Metal3", "TopMetal1", 386.0, sum(VB3_LINE) / 2, columns=16, rows=4,
                top_columns=5, top_rows=2)
-    # doubled on Metal4 from Q3's base band to the tab
-    canvas.rect("Metal4", 370.0, VB3_LINE[0], 388.0, VB3_LINE[1])
+    # doubled on Metal4 from Q3's base band to the tab, and a Metal5 patch
+    # under the tab with TopVia1 of its own
+    canvas.rect("Metal4", 370.0, VB3_LINE[0], 390.0, VB3_LINE[1])
     canvas.via("Metal3", "Metal4", 372.5, sum(VB3_LINE) / 2, columns=10, rows=4)
+    canvas.rect("Metal5", 383.6, 256.0, 388.4, VB3_LINE[1] - 0.2)
+    canvas.via("Metal5", "TopMetal1", 386.0, 258.9, top_columns=5, top_rows=6)
     canvas.rect("Metal3", 319.0, VB3_LINE[0], 375.2, RF_Y + BAND_B[1])
     # VC3F: from xrfeed up the right column on TopMetal1 to the floor devices'
     # collector band (4.8 mA, 5 um)
