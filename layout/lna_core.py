@@ -553,10 +553,14 @@ def stack(canvas):
     x, y = Q2_MIDDLE - 12.0, 6.5
     canvas.place("rppd", {"w": "24u", "l": "0.55u", "b": 0}, x, y)
     canvas.via("Metal1", "Metal3", x + 12.0, y - 0.28, columns=columns(23.9), current=5.5)
+    # the lower head widened down over the band, clear of the collector bars
+    canvas.rect("Metal1", x + 0.02, BAND_C[0] + 1.0, x + 23.98, y - 0.2)
+    canvas.via("Metal1", "Metal3", x + 12.0, BAND_C[0] + 1.6, columns=columns(23.9), rows=2,
+               current=5.5)
     canvas.rect("Metal3", x, BAND_C[1] - 0.1, x + 24.0, y - 0.15)
     canvas.rect("Metal1", x + 0.02, y + 0.68, x + 23.98, y + 3.4)
-    canvas.via("Metal1", "TopMetal2", x + 12.0, y + 2.2, columns=24, rows=3, top_columns=20,
-               top_rows=1, top2_columns=10, current=5.5)
+    canvas.via("Metal1", "TopMetal2", x + 12.0, y + 2.05, columns=24, rows=6, top_columns=20,
+               top_rows=2, top2_columns=10, current=5.5)
     canvas.rect("TopMetal2", x, y + 0.6, x + 24.0, y + 3.8)
     points["PK"] = ("TopMetal2",) + canvas.absolute(x + 12.0, y + 2.2)
 
@@ -1289,7 +1293,11 @@ def rf_row(canvas):
         canvas.rect(layer, 219.2, RF_Y + BAND_C[0], 285.4, RF_Y + BAND_C[1])
     for x in [228.0, 236.0, 244.0, 252.0, 260.0, 268.0, 276.0]:
         canvas.via("Metal3", "Metal5", x, c_band, columns=16, rows=6, current=2.75)
-    ports["E2"] = pad(canvas, "Metal5", Q2_MIDDLE, RF_Y + E_MID, 5.5, top_rows=1)
+    # E2 as E1: a patch under the pad rises to TopMetal1
+    canvas.rect("Metal5", Q2_MIDDLE - 3.75, 262.9, Q2_MIDDLE + 3.75, RF_Y + E_PLATE[1])
+    canvas.via("Metal5", "TopMetal1", Q2_MIDDLE, 265.95, top_columns=8, top_rows=6, current=5.5)
+    canvas.rect("TopMetal1", Q2_MIDDLE - 4.0, 262.7, Q2_MIDDLE + 4.0, 271.9)
+    ports["E2"] = pad(canvas, "TopMetal1", Q2_MIDDLE, RF_Y + E_MID, 5.5, top2=4)
     canvas.rect("Metal3", 246.0, 260.8, 254.0, RF_Y + BAND_B[1])
     ports["B2"] = pad(canvas, "Metal3", 250.0, 262.6, 0.0, rows=6, top_rows=3)
 
