@@ -1332,7 +1332,7 @@ def rf_row(canvas):
     canvas.rect("TopMetal1", 372.6, 256.1, 380.2, 262.0)
     canvas.via("Metal5", "TopMetal1", 377.87, 243.0, top_columns=5, top_rows=28)
     canvas.via("TopMetal1", "TopMetal2", 376.4, 259.05, top2_columns=3, top2_rows=3)
-    canvas.rect("TopMetal2", 373.45, 256.1, 379.35, 262.0)
+    canvas.rect("TopMetal2", 373.45, 255.5, 379.35, 262.0)
     ports["RFOUT"] = ("TopMetal2",) + canvas.absolute(376.3, 258.0)
     # VB3: xcap3b's top to a 2 um Metal3 line that reaches Q3's base band
     tab(canvas, 386.0, VB3_LINE[1], 0.0, "VB3 tab")
