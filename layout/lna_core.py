@@ -1222,22 +1222,25 @@ def rf_row(canvas):
     # ---- X: both bypass tops on a strap of Metal2 to Metal5 in the channel,
     # its layers joined by stacks along it, the pad midway ---------------------
     # Each plate's tab stands at its end nearest the pad, 9 um wide. Metal4
-    # stops at VB1's riser and Metal5 at E1's and CP's straps; Metal2 to
-    # Metal4 widen down to the capacitors' plates except round the diodes'
-    # VSS stack.
+    # and Metal5 keep out from under B1, E1, C1 and CP where those come
+    # close above, and the strap widens down to the plates only where
+    # nothing of theirs lies over it nor the diodes' VSS stack beside it.
     x_middle = sum(X_STRAP) / 2
     canvas.rect("Metal2", 56.0, X_STRAP[0], 142.0, X_STRAP[1] + 1.3)
-    for layer, spans in [("Metal2", [(56.0, 110.0), (114.0, 142.0)]),
-                         ("Metal3", [(56.0, 110.0), (114.0, 142.0)]),
-                         ("Metal4", [(56.0, 85.5), (89.5, 110.0), (114.0, 142.0)])]:
-        for x1, x2 in spans:
-            canvas.rect(layer, x1, 255.3, x2, X_STRAP[1])
     canvas.rect("Metal3", 56.0, X_STRAP[0], 142.0, X_STRAP[1])
-    canvas.rect("Metal4", 89.5, X_STRAP[0], 142.0, X_STRAP[1])
-    for x1, x2 in [(56.0, 79.0), (87.3, 117.0), (125.0, 142.0)]:
+    for x1, x2 in [(56.0, 79.5), (89.5, 110.0), (114.0, 116.5), (125.5, 142.0)]:
+        for layer in ["Metal2", "Metal3", "Metal4"]:
+            canvas.rect(layer, x1, 255.3, x2, X_STRAP[1])
+    for x1, x2 in [(89.5, 116.5)]:
+        canvas.rect("Metal4", x1, X_STRAP[0], x2, X_STRAP[1])
+    for x1, x2 in [(56.0, 68.5), (92.9, 99.8), (108.3, 116.2), (126.0, 142.0)]:
         canvas.rect("Metal5", x1, X_STRAP[0], x2, X_STRAP[1])
-    for x in [69.0, 77.0, 91.5, 102.0, 108.0, 115.0, 127.0]:
+    for x in [66.0, 110.0, 114.4, 129.0]:
         canvas.via("Metal2", "Metal5", x, x_middle, columns=8, rows=8)
+    for x in [74.0, 91.5, 104.0]:
+        canvas.via("Metal2", "Metal4", x, x_middle, columns=8, rows=8)
+    for x in [84.0, 121.0]:
+        canvas.via("Metal2", "Metal3", x, x_middle, columns=8, rows=8)
     for x1, x2, x in [(57.1, 66.1, 61.6), (131.5, 140.5, 136.0)]:
         canvas.strap("TopMetal1", x1, ROW_RF_TOP - 0.8, x2, X_STRAP[1], 0.0, "X tab")
         canvas.via("Metal2", "TopMetal1", x, x_middle, columns=8, rows=8, top_columns=10,
@@ -1315,11 +1318,12 @@ def rf_row(canvas):
     for x in [327.0]:
         canvas.via("Metal4", "Metal5", x, RF_Y, columns=6, rows=3, current=2.4)
     canvas.via("Metal4", "Metal5", Q3_MIDDLE, RF_Y, columns=10, rows=3, current=4.8)
-    # the feed doubled on TopMetal1, 1.64 um above the plates
-    canvas.strap("TopMetal1", 300.0, 256.1, 354.0, 262.2, 4.8, "E3 feed on TopMetal1")
-    canvas.rect("TopMetal1", 340.0, 256.1, 354.0, RF_Y + E_PLATE[1])
+    # the feed doubled on TopMetal1
+    # (2.9 um above xcout's plate, for its C3 to E3 fringe)
+    canvas.strap("TopMetal1", 300.0, 257.35, 354.0, 262.2, 4.8, "E3 feed on TopMetal1")
+    canvas.rect("TopMetal1", 340.0, 257.35, 354.0, RF_Y + E_PLATE[1])
     canvas.via("Metal5", "TopMetal1", 320.5, 259.7, top_columns=44, top_rows=5, current=4.8)
-    canvas.via("Metal5", "TopMetal1", 347.0, 260.55, top_columns=16, top_rows=8, current=4.8)
+    canvas.via("Metal5", "TopMetal1", 347.0, 261.0, top_columns=16, top_rows=8, current=4.8)
     ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y - 1.35, 4.8, top2=4)
     # C3: xcout's top to Q3's collector band, RFOUT at its bottom plate
     tab(canvas, 368.0, C_PAD_Y + 3.0, 4.8, "C3 tab")
