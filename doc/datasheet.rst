@@ -523,20 +523,31 @@ they are drawn (layout/lna_core.py).
        6 TopVia1 and 2 TopVia2 to the VSS grid
    * - PK through rpk into Q2's collector band
      - 5.5 mA
-     - a 24 um pad over rpk's head, 72 cuts a level, 20 TopVia1 and 10
-       TopVia2; 58 Via1 cuts into the 3 um collector band
+     - a 24 um pad over rpk's head, 144 cuts a level, 40 TopVia1 and 10
+       TopVia2; 174 Via1 cuts into the 3 um collector band, which is doubled
+       on Metal4 and Metal5 between Cc3's tabs
    * - Q1's emitters to E1, Q2's to E2
      - 5.5 mA
      - Metal4 and Metal5 bands of 1.5 um each, fed at the centre (2.75 mA
-       a half), Via4 arrays over every device, 5 TopVia1 and 9 TopVia2
+       a half), Via4 arrays over every device; a Metal5 patch under the pad
+       rises through 48 TopVia1 to a TopMetal1 plate and 16 TopVia2, and
+       E1's strap to xcbe through 56 TopVia1 more
    * - Q3's collectors from C3, Q1's from C1
      - 4.8, 5.5 mA
      - 3 um Metal3 bands fed from a 5 um TopMetal1 tab through 60 cuts, 15
-       TopVia1 and 9 TopVia2
+       TopVia1 and 16 TopVia2
    * - Q3's input from Cc3
      - RF
-     - Metal5 6.5 um along the channel and 14 um up to Q3's emitter plate
-       at its centre
+     - Metal5 5 um along the channel and 14 um up to Q3's emitter plate
+       at its centre, with no metal above it beside xcout's plate: each fF
+       from C3 to E3 costs Rollett k at 20 GHz (0.27 a fF at fast_cold)
+   * - X's pad to Cbyp's two plates
+     - RF
+     - a strap of Metal2 to Metal5 in the channel, its upper metals kept
+       from under B1, E1, C1 and CP, to 9 um TopMetal1 tabs at the plates'
+       near ends through 40 TopVia1 each; 28 TopVia1 and 9 TopVia2 at the
+       pad; xcbypa's return to the VSS grid through 160 TopVia1 and 24
+       TopVia2
    * - VB1 diodes to VSS
      - 0.22 mA
      - their own Metal1 and stack to the VSS pin beside E1's pad, with Q1's

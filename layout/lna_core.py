@@ -1318,13 +1318,7 @@ def rf_row(canvas):
     for x in [327.0]:
         canvas.via("Metal4", "Metal5", x, RF_Y, columns=6, rows=3, current=2.4)
     canvas.via("Metal4", "Metal5", Q3_MIDDLE, RF_Y, columns=10, rows=3, current=4.8)
-    # the feed doubled on TopMetal1
-    # (2.9 um above xcout's plate, for its C3 to E3 fringe)
-    canvas.strap("TopMetal1", 300.0, 257.35, 354.0, 262.2, 4.8, "E3 feed on TopMetal1")
-    canvas.rect("TopMetal1", 340.0, 257.35, 354.0, RF_Y + E_PLATE[1])
-    canvas.via("Metal5", "TopMetal1", 320.5, 259.7, top_columns=44, top_rows=5, current=4.8)
-    canvas.via("Metal5", "TopMetal1", 347.0, 261.0, top_columns=16, top_rows=8, current=4.8)
-    ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y - 1.35, 4.8, top2=4)
+    ports["E3"] = pad(canvas, "Metal5", Q3_MIDDLE, RF_Y - 1.35, 4.8)
     # C3: xcout's top to Q3's collector band, RFOUT at its bottom plate
     tab(canvas, 368.0, C_PAD_Y + 3.0, 4.8, "C3 tab")
     band_stack(canvas, 368.0, c_band, 4.8)
