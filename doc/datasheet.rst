@@ -540,7 +540,7 @@ they are drawn (layout/lna_core.py).
      - RF
      - Metal5 5 um along the channel and 14 um up to Q3's emitter plate
        at its centre, with no metal above it beside xcout's plate: each fF
-       from C3 to E3 costs Rollett k at 20 GHz (0.27 a fF at fast_cold)
+       from C3 to E3 costs Rollett k at 20 GHz (about 0.28 a fF at fast_cold)
    * - X's pad to Cbyp's two plates
      - RF
      - a strap of Metal2 to Metal5 in the channel, its upper metals kept
