@@ -489,3 +489,101 @@ passed it, and CI failed on that fault. trim_select.inc and the model
 bench's decks now hold EN at VDD with the supply, the function bench ramps
 it with the supply, and a test of the model bench's deck lines checks for
 it (tests/test_model_bench.py).
+
+7. Stretch rows and the core's wires
+====================================
+
+The stretch rows were first met on the schematic and then on the
+capacitance-only extraction (``c``). Unless a section says otherwise, its
+figures come from ``signoff sim signoff/pufstacklna.toml BENCH --corner
+CORNER --schematic`` on the whole amplifier at the trimmed code (noise,
+sparam and model benches), run outside CI while designing. On the core
+with its sleep mode and before this work the schematic gave a noise figure
+of 3.99 dB at slow_hot (3.79 dB at 3.1 GHz) and a model IIP3 of
+-5.60 dBm there; CI on ``c`` gave 4.09 dB and -5.71 dBm. The noise bench's
+contributions at slow_hot named the parts: at 3.1 GHz Q2 took 37% of the
+amplifier's own output noise, Q3 9%, re3 8%, rpk 8% and Q1 13%; at
+10.6 GHz Q1 took 51% (two thirds of it collector shot noise), Lg 8%,
+Lc1 7%, Q3 9% and Q2 6%.
+
+7.1 Bands that the extraction gave no resistance
+------------------------------------------------
+
+With each npn13G2 band's resistance in the strap model (models/straps.py),
+S21 least fell from 9.94 to 9.20 dB and the noise figure rose from 3.99 to
+4.27 dB at slow_hot (schematic); on ``c`` 10.18 to 9.43 dB and 4.09 to
+4.37 dB. Q1's emitter band alone (0.38 ohm, Metal5 over Metal4 1.5 um
+wide) took 0.48 dB of S21 and 0.09 dB of noise figure, since its drop also
+lowers Q1's current against the VB1 diodes, which see none; Q1's base band
+(0.73 ohm) took 0.09 dB of noise figure. A TopMetal1 plate over each
+stack row's emitter plate, joined over each device, and wider base and
+collector bands brought the bands to 0.05 ohm (E1, E2), 0.46 ohm (B1),
+0.26 ohm (B2) and 0.19 ohm (C1): 9.75 dB and 4.10 dB on the schematic,
+9.94 dB and 4.22 dB on ``c`` at slow_hot.
+
+7.2 A smaller xcbe and S11 at fast_cold
+---------------------------------------
+
+Taking xcbe from 0.35 to 0.22 pF (12 um) lowered the noise figure at
+slow_hot from 3.99 to 3.21 dB at 10.6 GHz, but S11 rose to -8.12 dB at
+slow_hot, and with xcbe at 0.28 pF (13.5 um) and the coils of section 7.3
+S11 at fast_cold reached -6.75 dB against the -7 dB row. Q1's input real
+part is about fT times Le, and fT rises at the cold, fast corner; xcbe
+steadies it. Neither a smaller Le (0.24 nH) nor Lg from 0.60 to 0.78 nH
+brought S11 at fast_cold back below -7.4 dB with xcbe at 0.28 pF. xcbe is
+now 0.32 pF (14.5 um), a compromise of about 0.2 dB of noise figure.
+
+7.3 More load on Q1, and Q2's third order at fast_cold
+------------------------------------------------------
+
+Raising Lc1 from 0.335 to 0.40 nH, with Le3 at 5 nH, lowered the noise
+figure at slow_hot to 3.72 dB at 10.6 GHz and 3.11 dB at 3.1 GHz, and the
+IIP3 there rose to -3.13 dBm; but at fast_cold the IIP3 fell from +1.71 to
+-5.69 dBm (-2.13 at 0.36 nH, -4.14 at 0.38 nH). A two-tone run at 4 GHz
+with every stage's node saved put the third-order products at Q2: at
+fast_cold the product at C2 rose from -36.6 to -27.5 dBc of its tone. Le2
+at 0.55 nH brought the fast_cold IIP3 back to +0.09 dBm, with the noise
+figure at slow_hot 3.77 dB; Lc1 at 0.44 nH with Le2 at 0.60 nH is the
+design.
+
+7.4 A higher core current
+-------------------------
+
+Raising the trim target from 10.9 to 11.5 mA lowered the noise figure at
+slow_hot by 0.04 dB only and raised S11 at fast_cold by 0.1 dB; it was not
+taken. At 12.0 mA the model bench's per-code operating point failed.
+
+7.5 No operating point at code 14
+---------------------------------
+
+With the band resistors in place and Lc1 at 0.44 nH, the model bench's
+codes deck, one operating point per code, failed at code 14 at slow_hot:
+dynamic and true gmin stepping, source stepping and the transient
+operating point all failed, with NaN at every node, alone or after code
+13, at reltol 1e-5 and 1e-4 and with more iterations and steps. The code
+sweep's transient, which every other bench and the trim procedure read,
+passes through code 14 there, and the stability bench's operating points
+converge at all 16 codes. The model bench now reads the 16 currents from
+the trim bench's code sweep deck (benches/trim.py), as the trim bench
+does.
+
+7.6 The base-collector row at slow_cold
+---------------------------------------
+
+With the higher gain, the largest forward base-collector voltage at
+slow_cold with the -18 dBm tone reached 0.305 V at Q3 and 0.300 V at Q1
+against the 0.3 V row. Q3's feed resistor went from 100 to 90 ohm (VC3F
+about 25 mV higher) and VB2 from 14/15 to 0.944 of RAIL (xtop 7 um, X
+about 19 mV higher): 0.269 V on ``c`` at slow_cold. The largest VCE at
+1.89 V rose from 1.40 to 1.43 V, under the 1.5 V row.
+
+7.7 S11 on the extraction
+-------------------------
+
+The schematic's S11 of -7.82 dB at fast_cold became -7.47 dB on ``c`` at
+fast_cold and -7.41 dB at slow_cold, worst from 8 to 10.6 GHz: the drawn
+band plates add about 12 fF at B1 and 22 fF at E1. A smaller Lg (0.64 and
+0.66 nH) made it worse (-7.03 and -7.18 dB at fast_cold); a larger one
+(0.74 nH) gave -7.56 dB for 0.08 dB more noise figure; Le at 0.28 nH gave
+-7.57 dB at fast_cold and -7.61 dB at slow_cold for 0.02 dB, and is the
+design.

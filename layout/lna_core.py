@@ -453,8 +453,8 @@ B_MID   = -2.9
 E_MID   = 0.0
 E_PLATE = (-0.75, 0.75)     # Metal5 over the emitter bands, 3 mA
 E_TOP   = (-2.0, 2.4)       # TopMetal1 over the plate, clear of both bands
-E_UNDER = (-2.55, 2.55)     # Metal5 under a crossing tab
-E_UNDER_M4 = (-1.9, 2.3)    # Metal4 there
+E_UNDER = (-2.55, 2.29)     # Metal5 under a crossing tab, clear of C2 on Metal5
+E_UNDER_M4 = (-1.9, 2.25)   # Metal4 there, clear of C2 on Metal4
 TM1_SPACE = 1.64            # TM1.b
 VB2_Y   = -7.5              # VB2 under the rows
 PAD     = 8.0               # port pads on TopMetal2, 3 x 3 TopVia2
@@ -1368,7 +1368,7 @@ def rf_row(canvas):
     c_band = RF_Y + C_MID
     tab(canvas, 104.0, C_PAD_Y + 3.0, 5.5, "C1 tab")
     band_stack(canvas, 104.0, c_band, 5.5)
-    ports["C1"] = pad(canvas, "TopMetal1", 104.0, C_PAD_Y, 5.5, top2=4)
+    ports["C1"] = pad(canvas, "TopMetal1", 104.0, C_PAD_Y, 5.5)
     canvas.rect("Metal5", 118.0, ROW_RF_TOP, 124.0, X_STRAP[1] + 1.0)
     ports["CP"] = pad(canvas, "Metal5", 121.0, x_middle, 0.0, top_columns=7, top_rows=7,
                       top2=4, top2_rows=3)
@@ -1392,7 +1392,8 @@ def rf_row(canvas):
         canvas.via("Metal3", "Metal5", x, c_band, columns=16, rows=6, current=2.75)
     # E2 as E1: a patch under the pad rises to TopMetal1
     canvas.rect("Metal5", Q2_MIDDLE - 3.75, 262.9, Q2_MIDDLE + 3.75, RF_Y + E_PLATE[1])
-    canvas.via("Metal5", "TopMetal1", Q2_MIDDLE, 265.95, top_columns=8, top_rows=6, current=5.5)
+    # six columns, clear of the plate's TopVia1 over xq2c and xq2d
+    canvas.via("Metal5", "TopMetal1", Q2_MIDDLE, 265.95, top_columns=6, top_rows=6, current=5.5)
     canvas.rect("TopMetal1", Q2_MIDDLE - 4.0, 262.7, Q2_MIDDLE + 4.0, 271.9)
     ports["E2"] = pad(canvas, "TopMetal1", Q2_MIDDLE, RF_Y + E_MID, 5.5, top2=4)
     canvas.rect("Metal3", 246.0, 260.8, 254.0, RF_Y + BAND_B[1])
