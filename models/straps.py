@@ -162,8 +162,9 @@ STRAPS = [
     Strap("c1_band", "C1", ("lc1",), "Metal3", 146.3, 6.5, taps=6, feed=89.5, npn=True,
           note="Q1's collector band, fed at x 104"),
     # ---- node X: Lc1 and Le2 to the bypass Cbyp --------------------------------
-    Strap("x_strap", "X", ("lc1", "le2"), "Metal3", 121.9, 4.0, feed="centre",
-          note="pad midway between the xcbypa and xcbypb tabs, on Metal2 and Metal3"),
+    Strap("x_strap", "X", ("lc1", "le2"), "Metal3", 74.4, 4.0, feed="centre",
+          note="pad between the xcbypa and xcbypb tabs at their near ends, x 61.6 "
+               "and 136, on Metal2 to Metal5"),
     # ---- Q2 --------------------------------------------------------------------
     Strap("cp_tongue", "CP", ("ls2",), "Metal5", 5.0, 6.0,
           note="xccpl's bottom plate out to the pad"),

@@ -247,11 +247,11 @@ def test_plain_run_gets_no_resistor():
             assert not re.search(rf"^r{entry.name} ", text, re.M), entry.name
     index = next(i for i, entry in enumerate(straps.STRAPS) if entry.name == "b1_band")
     assert not re.search(r"^rb1_band ", straps.render(swapped(index, npn=False)), re.M)
-    # x_strap marked: Metal3 121.9 x 4 um, 2.68 ohm, centre-fed run a quarter
+    # x_strap marked: Metal3 74.4 x 4 um, 1.6368 ohm, centre-fed run a quarter
     index = next(i for i, entry in enumerate(straps.STRAPS) if entry.name == "x_strap")
     marked = re.search(r"^rx_strap X_1 X (\S+) ;", straps.render(swapped(index, npn=True)),
                        re.M)
-    assert marked and float(marked.group(1)) == pytest.approx(0.67045, abs=1e-4)
+    assert marked and float(marked.group(1)) == pytest.approx(0.4092, abs=1e-4)
 
 
 def test_model_in_ngspice():
