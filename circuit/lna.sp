@@ -16,14 +16,14 @@ xmatch RFIN M VB1STRAP VSS match
 * gate of the third resonator, retuned for xcbe's 0.32 pF
 xlg  M       B1STRAP   coil ind={0.70n*coil_lg}
 * emitter degeneration, sets the 50 ohm real part
-xle  E1STRAP VSS       coil ind={0.28n*coil_le}
+xle  E1STRAP VSS       coil ind={0.29n*coil_le}
 * Q1 load, rising with frequency; enough voltage gain to Q2 that Q2
 * and the buffer count little at 3.1 GHz
-xlc1 C1STRAP XSTRAP    coil ind={0.44n*coil_lc1}
+xlc1 C1STRAP XSTRAP    coil ind={0.48n*coil_lc1}
 * series coupling into Q2
 xls2 CPSTRAP B2STRAP   coil ind={0.307n*coil_ls2}
 * Q2 degeneration to X; holds Q2's third order at fast_cold
-xle2 E2STRAP XSTRAP    coil ind={0.60n*coil_le2}
+xle2 E2STRAP XSTRAP    coil ind={0.64n*coil_le2}
 * shunt peak, returned to the switched rail
 xlpk PKSTRAP RAIL      coil ind={1.86n*coil_lpk}
 * Q3 collector load

@@ -574,8 +574,18 @@ E3FEED and RFOUT. No extraction here gives inductance, so every bench carries ea
 RF strap's partial inductance from its drawn length and width as a bench
 model, models/straps.sp, written by models/straps.py; each coil is drawn as
 its tuned value less its straps. Every placed strap is under 10% of its
-coil (the largest, X's, is 7.0% of Lc1). The picture comes from
-``make layout-plot``.
+coil (the largest, E1's band, is 3.4% of Le). Magic gives no resistance
+to the wires that touch an npn13G2, so the same model carries each such
+band's resistance beside its inductance, from its drawn layers and widths
+and the kit's sheet resistance, weighted by the square of the current that
+its devices draw along it: 0.46 ohm in Q1's base band, 0.05 ohm in each
+stack emitter band (TopMetal1 over Metal5 over Metal4), 0.19 ohm in Q1's
+collector band, 0.26 ohm in Q2's base band, 0.37 and 0.24 ohm in Q3's
+collector and emitter bands. The straps inside the core between two
+devices are not in the benches; one schematic run with each in place moved
+S21 least by 0.11 dB for Cc3's feed to Q3 and 0.08 dB for Q2's collector
+band, and by 0.02 dB or less for the others (signoff/pending,
+``internal_straps``). The picture comes from ``make layout-plot``.
 
 ``make layout`` also writes the core's LEF abstract,
 build/gds/lna_core.lef, from the built GDS (pufstacklna/lef.py): the cell's

@@ -543,8 +543,8 @@ IIP3 there rose to -3.13 dBm; but at fast_cold the IIP3 fell from +1.71 to
 with every stage's node saved put the third-order products at Q2: at
 fast_cold the product at C2 rose from -36.6 to -27.5 dBc of its tone. Le2
 at 0.55 nH brought the fast_cold IIP3 back to +0.09 dBm, with the noise
-figure at slow_hot 3.77 dB; Lc1 at 0.44 nH with Le2 at 0.60 nH is the
-design.
+figure at slow_hot 3.77 dB. Lc1 and Le2 rose together from there: 0.44
+and 0.60 nH first, then 0.48 and 0.64 nH (section 7.8).
 
 7.4 A higher core current
 -------------------------
@@ -585,5 +585,21 @@ fast_cold and -7.41 dB at slow_cold, worst from 8 to 10.6 GHz: the drawn
 band plates add about 12 fF at B1 and 22 fF at E1. A smaller Lg (0.64 and
 0.66 nH) made it worse (-7.03 and -7.18 dB at fast_cold); a larger one
 (0.74 nH) gave -7.56 dB for 0.08 dB more noise figure; Le at 0.28 nH gave
--7.57 dB at fast_cold and -7.61 dB at slow_cold for 0.02 dB, and is the
-design.
+-7.57 dB at fast_cold and -7.61 dB at slow_cold for 0.02 dB.
+
+7.8 The noise-figure stretch row on the extraction with resistance
+------------------------------------------------------------------
+
+The sparam and noise benches on the ``rc`` extraction (extraction/rc.toml)
+at slow_hot gave, in order of the attempts: 4.46 dB on the core with its
+sleep mode before this work; 4.22 dB with the bands drawn (section 7.1)
+and the coils of sections 7.3 to 7.7 (Lc1 0.44 nH, Le2 0.60 nH, Le
+0.28 nH); 4.04 dB with the RF wires of the core redrawn for low resistance
+(E1's pad to xcbe 0.86 to 0.22 ohm, X to its two bypass plates 1.7 to
+0.9 ohm, RFOUT 1.05 to 0.25 ohm). The worst point is 10.6 GHz, where Q1
+takes half of the amplifier's own noise and Lg 9%. Lc1 and Le2 at 0.46 and
+0.62 nH gave 4.006 dB; 0.48 and 0.64 nH gave 3.974 dB, with S11 on ``c``
+at -7.33 dB at slow_cold; with Le at 0.29 nH as well, 3.989 dB on ``rc``
+and -7.41 dB on ``c`` at fast_cold, which is the design. A smaller Lg or
+xcbe would lower it further but takes S11 on ``c`` toward its -7 dB row
+(sections 7.2 and 7.7).

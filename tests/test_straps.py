@@ -374,9 +374,9 @@ def copy_circuit(tmp_path, old, new, name="circuit/lna.sp"):
 
 @pytest.mark.parametrize("old, new, name", [
     ("ind={0.70n*coil_lg}", "ind=0.70n", "circuit/lna.sp"),
-    ("ind={0.28n*coil_le}", "ind={0.28n*coil_lg}", "circuit/lna.sp"),
-    ("ind={0.60n*coil_le2}", "ind={0.6.0n*coil_le2}", "circuit/lna.sp"),
-    ("ind={0.60n*coil_le2}", "ind={0n*coil_le2}", "circuit/lna.sp"),
+    ("ind={0.29n*coil_le}", "ind={0.29n*coil_lg}", "circuit/lna.sp"),
+    ("ind={0.64n*coil_le2}", "ind={0.6.4n*coil_le2}", "circuit/lna.sp"),
+    ("ind={0.64n*coil_le2}", "ind={0n*coil_le2}", "circuit/lna.sp"),
     ("ind={2.3n*coil_l2}", "ind=2.3n", "circuit/match.sp"),
 ])
 def test_coil_without_its_strap_fails(tmp_path, old, new, name):
@@ -387,4 +387,4 @@ def test_coil_without_its_strap_fails(tmp_path, old, new, name):
 
 def test_coil_values_read():
     values = straps.coil_values(ROOT)
-    assert values["lg"] == 0.70 and values["le"] == 0.28 and values["l2"] == 2.3
+    assert values["lg"] == 0.70 and values["le"] == 0.29 and values["l2"] == 2.3

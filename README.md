@@ -167,7 +167,9 @@ never committed) and pex with wire resistance (`rc`), the core's gain at 6 GHz a
 tt, slow_cold, slow_hot and fast_cold, and catches the planted layout fault
 (tests/faults/mirror_finger_swap.patch) by LVS. Every other bench runs on
 the capacitance-only extraction and carries each RF strap's inductance
-from models/straps.sp, which models/straps.py writes from the drawn sizes.
+from models/straps.sp, which models/straps.py writes from the drawn sizes,
+and the resistance of each band that npn13G2 terminals touch, which no
+extraction gives (signoff/pending, `npn_band_resistance`).
 `make rc-record` runs every bench on both extractions and writes
 doc/extraction.rst. The picture, with the TopMetal2 grid, comes from
 `make layout-plot`.
@@ -221,7 +223,7 @@ nothing.
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to
 a copy, show that the rows catch the slips they guard. A gate coil Lg typed
-6.64n for 0.664n fails `s11_max`; a degeneration coil Le2 typed 0.0446n for
-0.446n fails the model's `iip3`; Lpk returned to VDD instead of RAIL fails
+7.0n for 0.70n fails `s11_max`; a degeneration coil Le2 typed 0.064n for
+0.64n fails the model's `iip3`; Lpk returned to VDD instead of RAIL fails
 `vce_sleep`, as Q2 then takes the whole supply asleep; a pair of PMOS
 mirror fingers drawn on the wrong output fails LVS of the drawn core.
