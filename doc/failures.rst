@@ -603,3 +603,17 @@ at -7.33 dB at slow_cold; with Le at 0.29 nH as well, 3.989 dB on ``rc``
 and -7.41 dB on ``c`` at fast_cold, which is the design. A smaller Lg or
 xcbe would lower it further but takes S11 on ``c`` toward its -7 dB row
 (sections 7.2 and 7.7).
+
+7.9 Two layout changes that met under Q2's tabs
+-----------------------------------------------
+
+The emitter plates' Metal5 and Metal4, widened under the tabs that cross
+Q2's row, and Q2's collector band, doubled on Metal4 and Metal5 from tab
+to tab, were drawn apart and overlapped when joined: LVS found E2 shorted
+to C2, and DRC found Metal4 at 0.20 um, E2's pad vias over the plate's
+own TopVia1 and C1's larger pad 1.64 um short of the plate. The widened
+plate now stops 0.25 um below the collector band, E2's pad has six
+TopVia1 columns and C1's pad three TopVia2 columns. The first CI run of
+the joined core then failed the project's wide-line rule M5.e, Metal5 at
+0.21 um against 0.24 um, which the lna_core signoff does not check;
+``make rules`` runs before every commit of the layout since.

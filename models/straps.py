@@ -156,7 +156,7 @@ STRAPS = [
     Strap("e1_band", "E1", ("le",), "TopMetal1", 146.3, 4.4, taps=6, feed="centre", npn=True,
           parallel=(("Metal5", 1.5), ("Metal4", 1.5)),
           sections=((55.335, 63.615, (("TopMetal1", 2.86), ("Metal5", 1.5), ("Metal4", 1.5))),
-                    (84.925, 94.025, (("Metal5", 4.84), ("Metal4", 4.15)))),
+                    (84.925, 94.025, (("Metal5", 4.8), ("Metal4", 4.15)))),
           note="Q1's emitter band, TopMetal1 over Metal5 over Metal4, fed at its centre; "
                "TopMetal1 raised over B1's tab and cut at C1's"),
     Strap("c1_band", "C1", ("lc1",), "Metal3", 146.3, 6.5, taps=6, feed=89.5, npn=True,
@@ -173,9 +173,9 @@ STRAPS = [
     Strap("e2_band", "E2", ("le2",), "TopMetal1", 129.3, 4.4, taps=6, feed="centre", npn=True,
           parallel=(("Metal5", 1.5), ("Metal4", 1.5)),
           sections=((0.0, 2.315, (("Metal5", 1.5), ("Metal4", 1.5))),
-                    (46.265, 54.545, (("Metal5", 4.84), ("Metal4", 4.15))),
+                    (46.265, 54.545, (("Metal5", 4.8), ("Metal4", 4.15))),
                     (74.425, 83.525, (("TopMetal1", 3.25), ("Metal5", 1.5), ("Metal4", 1.5))),
-                    (107.945, 116.225, (("Metal5", 4.84), ("Metal4", 4.15)))),
+                    (107.945, 116.225, (("Metal5", 4.8), ("Metal4", 4.15)))),
           note="Q2's emitter band, TopMetal1 over Metal5 over Metal4, fed at its centre; "
                "TopMetal1 cut at the C2 tabs and raised over B2's pad"),
     Strap("pk_head", "PK", ("lpk",), "Metal1", 23.96, 0.3, taps=24, feed="centre",
