@@ -118,12 +118,14 @@ The table below gives each figure at the four CI corners: tt (1.8 V,
 1.71 V, -20 and 85 C) and fast_cold (ff with best-case passives and
 bipolars, 1.89 V, -20 C). Every figure comes from the CI run of
 ``signoff run`` on each configuration in signoff/ in a fresh clone
-(2026-12-25), on the core with its sleep mode, EN high, with every RF
-strap's inductance in the benches: the capacitance-only extraction for
-signoff/pufstacklna.toml and the extraction with wire resistance (``rc``)
-for the core's own row of signoff/lna_core.toml. Each RF figure is taken
-at the code that the trim procedure picks at the corner (8; 9 at slow_hot,
-7 at fast_cold). Trim figures are the worst of 10 mismatch samples per
+(2026-12-25), on the final core, EN high, with every RF strap's
+inductance and every npn13G2 band's resistance in the benches (section 7):
+the capacitance-only extraction for signoff/pufstacklna.toml and the
+extraction with wire resistance (``rc``) for the core's own row of
+signoff/lna_core.toml. Each RF figure is taken at the code that the trim
+procedure picks at the corner (8; 9 at slow_cold and slow_hot). Both
+stretch rows are met at every corner: the noise figure by 0.18 dB at
+slow_hot and the IIP3 by 4.0 dB at fast_cold. Trim figures are the worst of 10 mismatch samples per
 corner. The source column says whether a figure comes from the extracted
 core or from the model; the same rows on both extractions, for the core
 before its sleep mode, are in doc/extraction.rst.
@@ -144,154 +146,154 @@ before its sleep mode, are in doc/extraction.rst.
    * - S21, least (dB)
      - 3.1 to 10.6 GHz
      - 8 dB min
-     - 12.16
-     - 12.44
-     - 10.18
-     - 13.13
+     - 12.51
+     - 12.47
+     - 11.36
+     - 13.42
      - extracted
      - sparam
    * - S21 at 6 GHz (dB)
      - trimmed code
      - none
-     - 12.75
-     - 12.95
-     - 11.36
-     - 13.81
+     - 13.72
+     - 13.99
+     - 12.54
+     - 14.73
      - extracted
      - sparam
    * - S11, greatest (dB)
      - 3.1 to 10.6 GHz
      - -7 dB max
-     - -9.30
-     - -8.77
-     - -9.64
-     - -8.46
+     - -7.92
+     - -7.45
+     - -8.13
+     - -7.41
      - extracted
      - sparam
    * - S22, greatest (dB)
      - 3.1 to 10.6 GHz
      - none
-     - -0.61
+     - -0.64
+     - -0.67
+     - -0.66
      - -0.63
-     - -0.61
-     - -0.60
      - extracted
      - sparam
    * - Noise figure, greatest (dB)
      - 3.1 to 10.6 GHz, .noise, 290 K source
      - 5 dB max (stretch 4 dB)
-     - 2.98
-     - 2.83
-     - 4.09
-     - 2.15
+     - 2.78
+     - 2.64
+     - 3.82
+     - 2.00
      - extracted
      - noise
    * - Rollett k, least
      - 0.1 to 20 GHz, 16 codes
      - above 1
-     - 2.49
-     - 2.81
-     - 2.80
-     - 1.83
+     - 1.76
+     - 2.31
+     - 2.13
+     - 1.27
      - extracted
      - stability
    * - abs(delta), greatest
      - 0.1 to 20 GHz, 16 codes
      - below 1
-     - 0.968
+     - 0.967
+     - 0.965
      - 0.966
      - 0.968
-     - 0.969
      - extracted
      - stability
    * - Gain change (dB)
      - 6 GHz, -18 dBm against -40 dBm
      - 1 dB max
-     - 0.014
-     - 0.069
-     - 0.001
-     - 0.039
+     - 0.071
+     - 0.100
+     - 0.057
+     - 0.094
      - extracted
      - compression
    * - IIP3 (dBm)
      - 4.0 and 4.1 GHz, two tones
      - -10 dBm min (stretch -5 dBm)
-     - -3.36
-     - -1.68
-     - -5.71
-     - -0.67
+     - 2.70
+     - -0.40
+     - -0.24
+     - -1.02
      - model
      - model
    * - Model S21 error (dB)
      - 6 GHz, codes 4 and 12 (not fitted), worst
      - 1 dB max
-     - 0.100
-     - 0.068
-     - 0.099
-     - 0.231
+     - 0.120
+     - 0.055
+     - 0.079
+     - 0.190
      - model, extracted
      - model
    * - Model S21 error at the fitted code (dB)
      - 6 GHz, trimmed code
      - none
-     - 0.001
-     - 0.000
-     - 0.002
-     - 0.010
+     - 0.022
+     - 0.004
+     - 0.006
+     - 0.017
      - model, extracted
      - model
    * - Model gain change (dB)
      - 6 GHz, -18 dBm against -40 dBm
      - none
-     - 0.18
-     - 0.12
-     - 0.25
+     - 0.04
+     - 0.07
+     - 0.06
      - 0.12
      - model
      - model
    * - Supply power (mW)
      - code 8, IREF included
      - 22 mW max at tt
-     - 20.08
-     - 18.71
-     - 18.43
-     - 21.28
+     - 19.72
+     - 18.36
+     - 18.14
+     - 20.86
      - extracted
      - function
    * - Gain from power-up (dB)
      - 6 GHz, trimmed code
      - 8 dB min
-     - 12.47
-     - 12.67
-     - 11.04
-     - 13.56
+     - 13.47
+     - 13.73
+     - 12.25
+     - 14.49
      - extracted
      - function
    * - Core current error after trim (%)
      - 10 mismatch samples
      - 5% max
-     - 1.72
-     - 1.93
      - 2.08
-     - 1.79
+     - 2.19
+     - 1.73
+     - 1.68
      - extracted
      - trim
    * - DAC step, largest (%)
      - 10 mismatch samples
      - 7% max
-     - 4.39
-     - 4.34
-     - 4.27
+     - 4.42
+     - 4.40
      - 4.30
+     - 4.28
      - extracted
      - trim
    * - VCE of any npn13G2, greatest (V)
      - 1.89 V; trimmed code, codes 0 and 15, IREF absent
      - 1.5 V max
-     - 1.36
-     - 1.38
-     - 1.40
      - 1.39
+     - 1.41
+     - 1.43
+     - 1.43
      - extracted
      - vce
    * - Forward VBC, greatest (V)
@@ -299,23 +301,24 @@ before its sleep mode, are in doc/extraction.rst.
      - 0.3 V max (project)
      - 0.07
      - 0.27
-     - 0.18
-     - 0.05
+     - 0.13
+     - 0.06
      - extracted
      - vce
    * - Core gain at 6 GHz (dB)
      - code 8, core in its top cell
      - 8 dB min (core)
-     - 12.08
-     - 12.24
-     - 10.49
-     - 13.29
+     - 13.28
+     - 13.40
+     - 11.92
+     - 14.30
      - extracted rc
      - core
 
-Both stretch rows miss at slow_hot and gate nothing: the noise figure
-(4.09 dB against 4 dB) and IIP3 (-5.71 dBm against -5 dBm). The untrimmed
-core current at code 8 lies between 0.94 and 1.07 of its 10.9 mA target
+Both stretch rows are met at every corner: the noise figure at worst
+3.82 dB at slow_hot against 4 dB, and IIP3 at worst -1.02 dBm at
+fast_cold against -5 dBm. The untrimmed
+core current at code 8 lies between 0.92 and 1.05 of its 10.9 mA target
 over the 40 samples, so every part reaches the target within the DAC's
 range. The crossings of doc/crossings.rst were run on the first drawn
 core, and only the crossing at ff, 1.89 V and 85 C on the core with its
@@ -357,13 +360,50 @@ S21 falls by 0.64 to 0.98 dB and the noise figure rises by 0.23 to
 0.31 dB; the design review (doc/design_review.rst, finding 27) names the
 wires that cost them.
 
+On the final core the sparam and noise benches alone were run on ``rc``
+(extraction/rc.toml, outside CI, 2026-12-25), with the band resistors of
+the strap model in place; the whole record of both extractions has not
+been run on it. The table below gives their figures at the trimmed code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ``rc``
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - S21, least (dB)
+     - 11.78
+     - 11.71
+     - 10.56
+     - 12.75
+   * - S11, greatest (dB)
+     - -8.74
+     - -8.27
+     - -8.81
+     - -8.20
+   * - Noise figure, greatest (dB)
+     - 2.92
+     - 2.77
+     - 3.99
+     - 2.11
+
+Against ``c`` S21 least falls by 0.67 to 0.80 dB, S11 improves by 0.68 to
+0.82 dB and the noise figure rises by 0.11 to 0.17 dB. These runs used the
+core as drawn before its last layout fix, which narrowed two pieces of
+Metal5 by 0.04 um (doc/failures.rst, section 7.9). Both the 9 dB aimed
+for in S21 least and the stretch noise figure of 4 dB hold on ``rc`` at
+every corner, the noise figure by 0.01 dB at slow_hot.
+
 5. Curves
 =========
 
 The curves below show S21, S11, S22 and the noise figure over the band at
 the four CI corners, each at the code that the trim procedure picks. They
 come from ``make plots`` on 2026-12-25: the sparam and noise benches on
-the extracted core with its sleep mode (capacitance only), EN high.
+the final extracted core (capacitance only, band resistors of the strap
+model in place), EN high.
 
 .. image:: curves_corners.png
 
@@ -735,11 +775,18 @@ operating point, and sleeps shorter than 10 us, were not run.
 The table below gives the sleep mode's figures from the CI run of
 ``signoff run signoff/pufstacklna.toml`` in a fresh clone (2026-12-25),
 on the capacitance-only extraction; SUM sat at VDD at EN's edge in every
-run. The trimmed code is 8, 9 at slow_hot and 7 at fast_cold. The
+run. The trimmed code is 8, 9 at slow_cold and slow_hot. The
 greatest VCE through EN's edges is that of the awake state (Q3 and the
 floor devices); asleep every npn13G2 sees 0.17 V or less. The crossing at
 ff, 1.89 V and 85 C, the worst for leakage, ran outside CI
-(doc/crossings.rst, section 4).
+(doc/crossings.rst, section 4). The sleep currents, the IREF figures and
+the two VCE rows come from the CI run of the final core; the wake-up rows
+from the CI run of the core with its sleep mode before the stretch rows
+were met. On the final core CI gave the worst wake-up as 44.0, 51.8 and
+47.2 ns at tt, slow_cold and fast_cold, the current 200 ns after EN within
++0.06, -0.36 and +0.10%, and the first wake after power-up as 43.7, 51.0
+and 42.3 ns; at slow_hot its wake bench did not finish within signoff's
+30 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -832,10 +879,10 @@ ff, 1.89 V and 85 C, the worst for leakage, ran outside CI
    * - VCE of any npn13G2, greatest (V)
      - 1.89 V: asleep, EN falling, EN rising
      - 1.5 max
-     - 1.35
      - 1.38
-     - 1.38
-     - 1.34
+     - 1.41
+     - 1.41
+     - 1.37
    * - VCE of any npn13G2 asleep (V)
      - 1.89 V, EN low
      - none

@@ -617,3 +617,17 @@ TopVia1 columns and C1's pad three TopVia2 columns. The first CI run of
 the joined core then failed the project's wide-line rule M5.e, Metal5 at
 0.21 um against 0.24 um, which the lna_core signoff does not check;
 ``make rules`` runs before every commit of the layout since.
+
+7.10 The wake bench out of time at slow_hot
+-------------------------------------------
+
+In the CI run of the final core the wake bench at slow_hot had written
+four of its five transients after 29 minutes and was stopped by signoff's
+time-out of 30 minutes (patience 3), so the three wake rows have no figure
+there and the run ended in SIGNOFF ERROR; tt, slow_cold and fast_cold took
+23 to 25 minutes. The machine carried other simulations beside CI during
+that run. Each slow_hot transient took 6 to 10 minutes, against 3 to
+7 minutes at tt. Whether the load or the core's higher gain, which
+shortens the time step through the wake-up, set the time is not settled;
+a wake bench whose five transients run as separate benches would stay
+under the time-out in either case.

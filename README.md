@@ -70,41 +70,46 @@ The blocks and their files are listed below.
 
 The figures below come from the CI run of `signoff run` on each
 configuration in signoff/, in a fresh clone with an empty HOME
-(2026-12-25), on the core with its sleep mode: the capacitance-only
+(2026-12-25), on the final core: the capacitance-only
 extraction for every bench of signoff/pufstacklna.toml, with each RF strap's
-inductance from models/straps.sp, and the extraction with wire resistance
+inductance and each npn13G2 band's resistance from models/straps.sp, and
+the extraction with wire resistance
 (`rc`) for the core's own row. Each RF bench runs at the code that the trim
-procedure picks for the corner (code 8; 9 at slow_hot, 7 at fast_cold);
+procedure picks for the corner (code 8; 9 at slow_cold and slow_hot);
 power is taken at the nominal code 8. EN is high except in the sleep and
 wake benches. The worst column is the worst of tt, slow_cold, slow_hot and
-fast_cold; rows marked 1.89 V run at that supply at every corner.
+fast_cold; rows marked 1.89 V run at that supply at every corner. In that
+run the wake bench at slow_hot did not finish within signoff's 30 minutes,
+with four of its five transients written, so the three wake rows have no
+figure at slow_hot and the run ended in SIGNOFF ERROR; every other row was
+met at every corner.
 
 | Figure | Bench | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | sparam | 8 dB or more | 12.16 dB | 10.18 dB, slow_hot |
-| S11, greatest over the band | sparam | -7 dB or less | -9.30 dB | -8.46 dB, fast_cold |
-| Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 2.98 dB | 4.09 dB, slow_hot (stretch missed) |
-| Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 2.49 | 1.83, fast_cold |
-| \|delta\|, greatest, 0.1 to 20 GHz, 16 codes | stability | less than 1 | 0.968 | 0.969, fast_cold |
-| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.01 dB | 0.07 dB, slow_cold |
-| Largest npn13G2 VCE at 1.89 V: trimmed code, codes 0 and 15 with -18 dBm, IREF absent | vce | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
-| Largest npn13G2 VCE over power-up at 1.89 V (project row) | function | 1.5 V or less | 1.36 V | 1.40 V, slow_hot |
+| S21, least from 3.1 to 10.6 GHz | sparam | 8 dB or more | 12.51 dB | 11.36 dB, slow_hot |
+| S11, greatest over the band | sparam | -7 dB or less | -7.92 dB | -7.41 dB, fast_cold |
+| Noise figure, greatest over the band (.noise, 290 K source) | noise | 5 dB or less (stretch 4 dB) | 2.78 dB | 3.82 dB, slow_hot (stretch met) |
+| Rollett k, least, 0.1 to 20 GHz, 16 codes | stability | more than 1 | 1.76 | 1.27, fast_cold |
+| \|delta\|, greatest, 0.1 to 20 GHz, 16 codes | stability | less than 1 | 0.967 | 0.968, fast_cold |
+| Gain change at -18 dBm, 6 GHz | compression | 1 dB or less | 0.07 dB | 0.10 dB, slow_cold |
+| Largest npn13G2 VCE at 1.89 V: trimmed code, codes 0 and 15 with -18 dBm, IREF absent | vce | 1.5 V or less | 1.39 V | 1.43 V, fast_cold |
+| Largest npn13G2 VCE over power-up at 1.89 V (project row) | function | 1.5 V or less | 1.39 V | 1.43 V, slow_hot |
 | Largest forward VBC, -18 dBm (project row) | vce | 0.3 V or less | 0.07 V | 0.27 V, slow_cold |
-| 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 12.47 dB | 11.04 dB, slow_hot |
-| Core current after power-up against the code sweep's (project row) | function | within 1% | +0.11% | +0.26%, slow_hot |
-| Supply power at code 8, IREF included | function | 22 mW or less | 20.08 mW | (tt only) |
-| Core current error after trim, 10 mismatch samples | trim | 5% or less | 1.72% | 2.08%, slow_hot |
-| Largest DAC step, 10 mismatch samples | trim | 7% or less | 4.39% | 4.39%, tt |
-| Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | 0.97 to 1.06 | 0.94 to 1.07 |
-| Model S21 at 6 GHz against the transistors, codes 4 and 12 (not fitted) | model | 1 dB or less | 0.100 dB | 0.231 dB, fast_cold |
-| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | -3.36 dBm | -5.71 dBm, slow_hot (stretch missed) |
+| 6 GHz gain from power-up (function_tt, function) | function | 8 dB or more | 13.47 dB | 12.25 dB, slow_hot |
+| Core current after power-up against the code sweep's (project row) | function | within 1% | +0.10% | +0.26%, slow_hot |
+| Supply power at code 8, IREF included | function | 22 mW or less | 19.72 mW | (tt only) |
+| Core current error after trim, 10 mismatch samples | trim | 5% or less | 2.08% | 2.19%, slow_cold |
+| Largest DAC step, 10 mismatch samples | trim | 7% or less | 4.42% | 4.42%, tt |
+| Untrimmed core current at code 8 over target (project rows) | trim | 0.80 to 1.35 | 0.95 to 1.04 | 0.92 to 1.05 |
+| Model S21 at 6 GHz against the transistors, codes 4 and 12 (not fitted) | model | 1 dB or less | 0.120 dB | 0.190 dB, fast_cold |
+| IIP3 at 4 GHz, two tones on the model | model | -10 dBm or more (stretch -5 dBm) | 2.70 dBm | -1.02 dBm, fast_cold (stretch met) |
 | Sleep current, VDD and IREF pins, EN low, IREF removed (project rows) | sleep | 2 uA or less; 1 uA at tt | 2.5 nA | 7.3 nA, slow_hot |
 | IREF pin's headroom below VDD, EN low, IREF flowing (project row) | sleep | 0 V or more | 1.67 V | 1.50 V, slow_hot |
-| Largest npn13G2 VCE at 1.89 V asleep and through both EN edges (project row) | sleep | 1.5 V or less | 1.35 V | 1.38 V, slow_cold |
-| Wake-up to the 6 GHz gain within 1 dB, codes 0 and trimmed, long sleep and 10 us (project row) | wake | 100 ns or less | 44.2 ns | 60.2 ns, slow_hot |
-| Core current 200 ns after EN against the code sweep's (project row) | wake | within 1% | +0.06% | -0.37%, slow_cold |
-| First wake after power-up with EN low (project row) | wake | 400 ns or less | 43.8 ns | 52.8 ns, slow_hot |
-| Core gain at 6 GHz, code 8, `rc` extraction (lna_core) | core | 8 dB or more | 12.08 dB | 10.49 dB, slow_hot |
+| Largest npn13G2 VCE at 1.89 V asleep and through both EN edges (project row) | sleep | 1.5 V or less | 1.38 V | 1.41 V, slow_hot |
+| Wake-up to the 6 GHz gain within 1 dB, codes 0 and trimmed, long sleep and 10 us (project row) | wake | 100 ns or less | 44.0 ns | 51.8 ns, slow_cold; slow_hot timed out in CI |
+| Core current 200 ns after EN against the code sweep's (project row) | wake | within 1% | +0.06% | -0.36%, slow_cold; slow_hot timed out in CI |
+| First wake after power-up with EN low (project row) | wake | 400 ns or less | 43.7 ns | 51.0 ns, slow_cold; slow_hot timed out in CI |
+| Core gain at 6 GHz, code 8, `rc` extraction (lna_core) | core | 8 dB or more | 13.28 dB | 11.92 dB, slow_hot |
 
 The datasheet, doc/datasheet.rst, gives every figure with its limit and
 its run, the curves at each corner, the trim procedure, the layout and the
@@ -131,13 +136,21 @@ most, each as its worst figure on each extraction and its largest change.
 
 In that record every row is met on both extractions. The stretch
 noise-figure row missed on both at slow_hot; the IIP3 stretch row missed on
-`c` and was met on `rc`. S21, the noise figure and the trimmed current moved
+`c` and was met on `rc`. On the final core, with the bands' resistance of
+the strap model in every bench, the sparam and noise benches alone were run
+on `rc` at the four corners (extraction/rc.toml, outside CI, 2026-12-25,
+on the core before its last layout fix, which narrowed two pieces of Metal5
+by 0.04 um):
+S21 least 11.78 dB at tt, 11.71 dB at slow_cold, 10.56 dB at slow_hot and
+12.75 dB at fast_cold; S11 -8.20 dB at worst (fast_cold); noise figure
+2.92, 2.77, 3.99 and 2.11 dB, so the stretch row of 4 dB holds on `rc` as
+well, by 0.01 dB at slow_hot. S21, the noise figure and the trimmed current moved
 by more than the 0.3 dB and 1% aimed for; doc/design_review.rst, finding
 27, names the wires that cost them. The crossings of doc/crossings.rst were
 run on the first drawn core, and only the new crossing at ff, 1.89 V and
 85 C on the core with its sleep mode. The curves below come from `make
-plots` (sparam and noise benches at the four corners, core with its sleep
-mode and EN high, capacitance only, trimmed code, 2026-12-25).
+plots` (sparam and noise benches at the four corners, final core with its band resistors
+and EN high, capacitance only, trimmed code, 2026-12-25).
 
 ![S21, S11, S22 and noise figure at the corners](doc/curves_corners.png)
 
@@ -217,9 +230,13 @@ project's benches and rows in signoff/pufstacklna.toml; the drawn core has
 its own configuration, signoff/lna_core.toml. Every row or part that is not
 met or not built yet stands in signoff/pending, which CI prints; while it
 holds a row, the verdict of signoff/pufstacklna.toml is `SIGNOFF OPEN` at
-best. The list is empty now. The stretch rows for the noise figure (4 dB)
-and IIP3 (-5 dBm) miss at slow_hot, by 0.09 dB and 0.71 dB, and gate
-nothing.
+best. It holds two items of the project's own, which gate nothing:
+`npn_band_resistance`, the resistance that Magic's extraction gives no
+band touching an npn13G2, for which the strap model stands in, and
+`internal_straps`, the two straps inside the core that move S21 by more
+than 0.05 dB and are not in the benches yet. The stretch rows for the
+noise figure (4 dB) and IIP3 (-5 dBm) are met at every corner, by 0.18 dB
+and 4.0 dB at their worst.
 
 Four planted faults, each a patch in tests/faults/ that signoff applies to
 a copy, show that the rows catch the slips they guard. A gate coil Lg typed
