@@ -627,7 +627,9 @@ time-out of 30 minutes (patience 3), so the three wake rows have no figure
 there and the run ended in SIGNOFF ERROR; tt, slow_cold and fast_cold took
 23 to 25 minutes. The machine carried other simulations beside CI during
 that run. Each slow_hot transient took 6 to 10 minutes, against 3 to
-7 minutes at tt. Whether the load or the core's higher gain, which
-shortens the time step through the wake-up, set the time is not settled;
-a wake bench whose five transients run as separate benches would stay
-under the time-out in either case.
+7 minutes at tt. The wake bench alone at slow_hot on an otherwise idle
+machine took 9 and 7 minutes for its first two transients, as in CI, so
+the time is the bench's on this core and not the load; on the core before
+the stretch rows the whole bench took about 25 minutes a corner. A wake
+bench whose five transients run as separate benches would stay under the
+time-out; it is not built yet.
