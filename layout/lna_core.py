@@ -453,9 +453,11 @@ B_MID   = -2.9
 E_MID   = 0.0
 E_PLATE = (-0.75, 0.75)     # Metal5 over the emitter bands, 3 mA
 E_TOP   = (-2.0, 2.4)       # TopMetal1 over the plate, clear of both bands
-E_UNDER = (-2.55, 2.25)     # Metal5 under a crossing tab, clear of C2 on Metal5
-E_UNDER_M4 = (-1.9, 2.25)   # Metal4 there, clear of C2 on Metal4
+WIDE_SPACE = 0.25          # over M4.e and M5.e's 0.24 um
+E_UNDER = (-2.55, BAND_C[0] - WIDE_SPACE)    # Metal5 under a crossing tab, clear of C2
+E_UNDER_M4 = (-1.9, BAND_C[0] - WIDE_SPACE)  # Metal4 there, clear of C2
 TM1_SPACE = 1.64            # TM1.b
+TAB_HALF  = 2.5             # RF capacitor tabs, 5 um TopMetal1
 VB2_Y   = -7.5              # VB2 under the rows
 PAD     = 8.0               # port pads on TopMetal2, 3 x 3 TopVia2
 Q1_MIDDLE = 87.5
@@ -606,8 +608,8 @@ def reference_diodes(canvas, left, right):
 # it as (x1, x2, top).
 Q1_TABS = [(101.09, 106.91)]                    # C1's tab and pad
 Q1_ENDS = [(71.5, 76.5, BAND_B[1])]             # B1
-Q2_TABS = [(163.9, 171.7),                      # RAIL
-           (218.93, 223.93), (280.61, 285.61)]  # C2
+C2_TABS = (221.43, 283.11)                      # xcc3a and xcc3b tops up to C2
+Q2_TABS = [(163.9, 171.7)] + [(x - TAB_HALF, x + TAB_HALF) for x in C2_TABS]   # RAIL, C2
 Q2_ENDS = [(247.09, 252.91, -2.49)]             # B2's pad
 Q1_DIODES = (77.7, 97.3)    # VB1 diodes' vias at x 78.4 and 96.6
 Q1_BASE = (-4.8, -2.1)      # Metal3, 2.7 um, clear of X's Metal2
@@ -1267,7 +1269,8 @@ RF_CAPS = [
 
 def tab(canvas, x, y_top, current, note):
     """TopMetal1 strap 5 um wide from an RF capacitor's top plate up to y_top."""
-    canvas.strap("TopMetal1", x - 2.5, ROW_RF_TOP - 0.8, x + 2.5, y_top, current, note)
+    canvas.strap("TopMetal1", x - TAB_HALF, ROW_RF_TOP - 0.8, x + TAB_HALF, y_top, current,
+                 note)
 
 
 def band_stack(canvas, x, y, current):
@@ -1382,7 +1385,7 @@ def rf_row(canvas):
     ports["VSS"] = ("TopMetal2", 112.0, 258.5)
 
     # ---- Q2: C2 to xcc3a and xcc3b, E2 and B2 pads ---------------------------
-    for x in [221.43, 283.11]:
+    for x in C2_TABS:
         tab(canvas, x, c_band + 1.2, 0.0, "C2 tab")
         band_stack(canvas, x, c_band, 2.75)
     # the band doubled on Metal4 and Metal5 from tab to tab

@@ -308,12 +308,11 @@ def current_profile(strap):
         share = 1.0 if strap.feed == "end" else 0.5
         return [(0.0, length, share * strap.current)]
     feed = {"end": 0.0, "centre": length / 2}.get(strap.feed, strap.feed)
-    points = sorted({0.0, feed, length}
-                    | {(index + 0.5) * length / strap.taps for index in range(strap.taps)})
+    taps = [(index + 0.5) * length / strap.taps for index in range(strap.taps)]
+    points = sorted({0.0, feed, length} | set(taps))
     profile = []
     for start, end in zip(points, points[1:]):
         middle = (start + end) / 2
-        taps = [(index + 0.5) * length / strap.taps for index in range(strap.taps)]
         if middle < feed:
             beyond = sum(1 for tap in taps if tap < middle)
         else:
