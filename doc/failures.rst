@@ -623,13 +623,22 @@ the joined core then failed the project's wide-line rule M5.e, Metal5 at
 
 In the CI run of the final core the wake bench at slow_hot had written
 four of its five transients after 29 minutes and was stopped by signoff's
-time-out of 30 minutes (patience 3), so the three wake rows have no figure
+time-out of 30 minutes for a run, so the three wake rows had no figure
 there and the run ended in SIGNOFF ERROR; tt, slow_cold and fast_cold took
-23 to 25 minutes. The machine carried other simulations beside CI during
+21 to 24 minutes. The machine carried other simulations beside CI during
 that run. Each slow_hot transient took 6 to 10 minutes, against 3 to
 7 minutes at tt. The wake bench alone at slow_hot on an otherwise idle
 machine took 9 and 7 minutes for its first two transients, as in CI, so
 the time is the bench's on this core and not the load; on the core before
-the stretch rows the whole bench took about 25 minutes a corner. A wake
-bench whose five transients run as separate benches would stay under the
-time-out; it is not built yet.
+the stretch rows the whole bench took about 25 minutes a corner.
+
+Fix: the five transients run as three benches, each with the code sweep
+and the trim procedure of its own: wake (from the EN-low operating point,
+trimmed code and code 0), wake_slept (10 us after EN fell, code 0 and
+trimmed code) and wake_cold (the first wake after power-up). The wake-up
+and current rows of the two starting states are now rows of their own
+with the same limits. Run alone at slow_hot with the three benches side by
+side (`signoff sim ... wake wake_slept wake_cold --corner slow_hot`, `c`
+extraction), the longest took 15 minutes 20 seconds, and every wake row was
+met: wake-up 58.3 ns from both states, current within -0.17%, first wake
+52.7 ns.
