@@ -780,13 +780,10 @@ greatest VCE through EN's edges is that of the awake state (Q3 and the
 floor devices); asleep every npn13G2 sees 0.17 V or less. The crossing at
 ff, 1.89 V and 85 C, the worst for leakage, ran outside CI
 (doc/crossings.rst, section 4). The sleep currents, the IREF figures and
-the two VCE rows come from the CI run of the final core; the wake-up rows
-from the CI run of the core with its sleep mode before the stretch rows
-were met. On the final core CI gave the worst wake-up as 44.0, 51.8 and
-47.2 ns at tt, slow_cold and fast_cold, the current 200 ns after EN within
-+0.06, -0.36 and +0.10%, and the first wake after power-up as 43.7, 51.0
-and 42.3 ns; at slow_hot its wake bench did not finish within signoff's
-30 minutes.
+the two VCE rows come from the CI run of the final core on 2026-12-25; the
+wake-up rows from its CI run on 2026-12-26, where the five wake-up
+transients run as three benches (wake, wake_slept and wake_cold) so that
+each ends within signoff's 30 minutes at slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -827,34 +824,27 @@ and 42.3 ns; at slow_hot its wake bench did not finish within signoff's
      - 0.12
      - 0.21
      - 0.09
-   * - Wake-up, worst of four runs (ns)
-     - -40 dBm at 6 GHz, within 1 dB of settled
-     - 100 max
-     - 44.2
-     - 51.8
-     - 60.2
-     - 48.3
    * - Wake-up from a long sleep, trimmed code and code 0 (ns)
-     - from the EN-low operating point
-     - none
-     - 44.2, 43.5
+     - -40 dBm at 6 GHz, within 1 dB of settled; from the EN-low operating point
+     - 100 max
+     - 44.0, 43.5
      - 51.8, 51.8
-     - 54.2, 60.0
-     - 43.7, 48.3
+     - 54.0, 58.3
+     - 42.5, 47.2
    * - Wake-up 10 us after EN fell, trimmed code and code 0 (ns)
-     - from the awake state, EN low for 10 us
-     - none
+     - as above; from the awake state, EN low for 10 us
+     - 100 max
      - 43.8, 43.3
-     - 51.5, 51.3
-     - 54.0, 60.2
-     - 41.0, 42.0
+     - 51.7, 51.5
+     - 54.0, 58.3
+     - 41.2, 42.2
    * - Deepest gain dip after EN rises (dB)
      - against the settled gain, worst of four runs
      - none
-     - -42.6
-     - -52.9
-     - -40.6
-     - -37.5
+     - -59.0
+     - -51.5
+     - -52.0
+     - -40.2
    * - VB1 and VB3 at EN's edge (V)
      - long sleep; 10 us after EN fell
      - none
@@ -866,16 +856,16 @@ and 42.3 ns; at slow_hot its wake bench did not finish within signoff's
      - against the code sweep's, largest of four runs
      - within 1
      - +0.06
-     - -0.37
-     - -0.18
-     - +0.19
+     - -0.36
+     - -0.17
+     - +0.10
    * - First wake after power-up (ns)
      - EN low from power-up, rising at 350 ns
      - 400 max
-     - 43.8
-     - 51.2
-     - 52.8
      - 43.7
+     - 51.0
+     - 52.7
+     - 42.3
    * - VCE of any npn13G2, greatest (V)
      - 1.89 V: asleep, EN falling, EN rising
      - 1.5 max

@@ -78,11 +78,10 @@ the extraction with wire resistance
 procedure picks for the corner (code 8; 9 at slow_cold and slow_hot);
 power is taken at the nominal code 8. EN is high except in the sleep and
 wake benches. The worst column is the worst of tt, slow_cold, slow_hot and
-fast_cold; rows marked 1.89 V run at that supply at every corner. In that
-run the wake bench at slow_hot did not finish within signoff's 30 minutes,
-with four of its five transients written, so the three wake rows have no
-figure at slow_hot and the run ended in SIGNOFF ERROR; every other row was
-met at every corner.
+fast_cold; rows marked 1.89 V run at that supply at every corner. The wake rows come from
+the CI run of 2026-12-26 (SIGNOFF PASS for both configurations), where the
+wake-up transients run as three benches; that run gave every other row as
+below.
 
 | Figure | Bench | Limit | tt | Worst corner |
 |---|---|---|---|---|
@@ -106,9 +105,11 @@ met at every corner.
 | Sleep current, VDD and IREF pins, EN low, IREF removed (project rows) | sleep | 2 uA or less; 1 uA at tt | 2.5 nA | 7.3 nA, slow_hot |
 | IREF pin's headroom below VDD, EN low, IREF flowing (project row) | sleep | 0 V or more | 1.67 V | 1.50 V, slow_hot |
 | Largest npn13G2 VCE at 1.89 V asleep and through both EN edges (project row) | sleep | 1.5 V or less | 1.38 V | 1.41 V, slow_hot |
-| Wake-up to the 6 GHz gain within 1 dB, codes 0 and trimmed, long sleep and 10 us (project row) | wake | 100 ns or less | 44.0 ns | 51.8 ns, slow_cold; slow_hot timed out in CI |
-| Core current 200 ns after EN against the code sweep's (project row) | wake | within 1% | +0.06% | -0.36%, slow_cold; slow_hot timed out in CI |
-| First wake after power-up with EN low (project row) | wake | 400 ns or less | 43.7 ns | 51.0 ns, slow_cold; slow_hot timed out in CI |
+| Wake-up to the 6 GHz gain within 1 dB, codes 0 and trimmed, from a long sleep (project row) | wake | 100 ns or less | 44.0 ns | 58.3 ns, slow_hot |
+| Wake-up as above, 10 us after EN fell (project row) | wake_slept | 100 ns or less | 43.8 ns | 58.3 ns, slow_hot |
+| Core current 200 ns after EN against the code sweep's, long sleep (project row) | wake | within 1% | +0.04% | -0.36%, slow_cold |
+| Core current as above, 10 us after EN fell (project row) | wake_slept | within 1% | +0.06% | -0.28%, slow_cold |
+| First wake after power-up with EN low (project row) | wake_cold | 400 ns or less | 43.7 ns | 52.7 ns, slow_hot |
 | Core gain at 6 GHz, code 8, `rc` extraction (lna_core) | core | 8 dB or more | 13.28 dB | 11.92 dB, slow_hot |
 
 The datasheet, doc/datasheet.rst, gives every figure with its limit and
