@@ -5,7 +5,7 @@
 CONFIG    := signoff/pufstacklna.toml
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES   := sparam noise stability compression vce function sleep wake wake_slept wake_cold trim model
+BENCHES   := sparam noise stability compression vce function sleep wake wake_slept wake_cold blocker blocker_stress trim model
 CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_cold_slow_passives,slow_hot_fast_passives,fast_hot_high
 
 # ------------------------------------------------------------------------------
@@ -104,6 +104,26 @@ two-tone-transistors: venv layout model
 	  -j 2 --out build/records
 	grep -h "corner\|^sweep\|iip3" \
 	  build/records/spec/two_tone_transistors/*/command.log
+
+# ------------------------------------------------------------------------------
+# Blocker rating, outside CI
+# ------------------------------------------------------------------------------
+# The staircase of benches/blocker_rating.sp at each blocker frequency and
+# the four CI corners, at 1.89 V; build/blocker/rating.txt lists each run's
+# rating in dBm, lowest first. A run without a rating fails the target.
+.PHONY: blocker-rating
+BLOCKER_FREQS := 2.4e9,3.1e9,5.5e9,10.6e9
+blocker-rating: venv layout
+	signoff sim records/records.toml blocker_rating --corner $(SWEEP_CORNERS) \
+	  --at vdd=1.89 --at bfreq=$(BLOCKER_FREQS) -j 4 --out build/blocker
+	@rm -f build/blocker/ratings.txt; \
+	for log in build/blocker/spec/blocker_rating/*/run.log; do \
+	  rating=$$(awk '$$1 == "rating_dbm" {print $$3}' $$log); \
+	  [ -n "$$rating" ] || { echo "$$log: no rating" >&2; exit 1; }; \
+	  echo "$$rating $$(basename $$(dirname $$log))" >> build/blocker/ratings.txt; \
+	done
+	sort -g build/blocker/ratings.txt > build/blocker/rating.txt
+	@cat build/blocker/rating.txt
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI
