@@ -5,7 +5,7 @@
 CONFIG    := signoff/pufstacklna.toml
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES   := sparam noise stability compression vce function sleep wake wake_slept wake_cold blocker blocker_stress trim model
+BENCHES   := sparam noise stability compression vce function sleep wake wake_slept wake_cold blocker blocker_stress blocker_substrate trim model
 CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_cold_slow_passives,slow_hot_fast_passives,fast_hot_high
 
 # ------------------------------------------------------------------------------

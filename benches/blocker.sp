@@ -32,34 +32,38 @@
 * current over the held tone (mA) and the recovery (ns; a dash where the
 * record stopped 10 ns after the tone and was not read).
 *
-* corner    state  code   GHz  VCE V       VEB V    substrate V  VB1 V   mA  recovery
-* fast_cold awake     8   2.4  3.50 Q2    2.46 Q3  -0.38 X     0.84  59.7      -
-* fast_cold awake     0   2.4  3.40 Q2    2.43 Q3  -0.36 X     0.83  56.9   8.83
-* fast_cold asleep    8   2.4  0.10 diode 0.53 Q1  -0.00 C2    0.07  -0.0      -
-* fast_cold awake     8   3.1  3.38 Q2    2.32 Q3  -0.50 C1    0.81  59.6   4.17
-* fast_cold awake     0   3.1  3.38 Q2    2.22 Q3  -0.52 C1    0.80  57.6  12.00
-* fast_cold asleep    8   3.1  0.09 diode 0.67 Q1  -0.03 X     0.03  -0.0      -
-* fast_cold awake     8   5.5  3.21 Q2    1.68 Q3  -0.00 C1    0.80  34.0      -
-* fast_cold awake     0   5.5  3.04 Q2    1.49 Q3  -0.03 C3    0.79  33.0  19.33
-* fast_cold asleep    8   5.5  0.09 diode 0.58 Q1  -0.03 C1    0.02  -0.0      -
-* fast_cold awake     8  10.6  2.15 Q1    0.73 Q3   0.08 C1    0.81  25.2      -
-* fast_cold asleep    8  10.6  0.16 Q1    0.30 Q1  -0.09 C2    0.02   0.0      -
-* tt        awake     8   2.4  2.86 Q2    1.74 Q3  -0.28 C1    0.78  50.9      -
-* tt        asleep    8   2.4  0.09 diode 0.55 Q1  -0.01 X     0.06   0.0      -
-* tt        awake     8   3.1  3.03 Q2    1.74 Q3  -0.43 C1    0.74  46.6   9.17
-* tt        awake     0   3.1  3.07 Q2    1.81 Q3  -0.45 C1    0.70  43.5  20.67
-* tt        asleep    8   3.1  0.08 diode 0.68 Q1  -0.03 X     0.03   0.0      -
-* tt        awake     8   5.5  2.93 Q2    1.46 Q3  -0.13 C1    0.74  29.2      -
-* tt        asleep    8   5.5  0.07 Q1    0.53 Q1  -0.03 C1    0.02  -0.0      -
-* tt        awake     8  10.6  2.06 Q1    0.62 Q3   0.18 C3    0.77  22.6      -
-* tt        asleep    8  10.6  0.17 Q1    0.27 Q1  -0.08 C2    0.02   0.0      -
+* corner    state  code   GHz  VCE V        VEB V    substrate VB1 V   mA     ns
+* fast_cold awake     8   2.4  3.50 Q2      2.46 Q3  -0.38 X   0.84  59.7      -
+* fast_cold awake     0   2.4  3.40 Q2      2.43 Q3  -0.36 X   0.83  56.9   8.83
+* fast_cold asleep    8   2.4  0.10 diodes  0.53 Q1  -0.00 C2  0.07   0.0      -
+* fast_cold awake     8   3.1  3.38 Q2      2.32 Q3  -0.50 C1  0.81  59.6   4.17
+* fast_cold awake     0   3.1  3.38 Q2      2.22 Q3  -0.52 C1  0.80  57.6  12.00
+* fast_cold asleep    8   3.1  0.09 diodes  0.67 Q1  -0.03 X   0.03   0.0      -
+* fast_cold awake     8   5.5  3.21 Q2      1.68 Q3  -0.00 C1  0.80  34.0      -
+* fast_cold awake     0   5.5  3.04 Q2      1.49 Q3  -0.03 C3  0.79  33.0  19.33
+* fast_cold asleep    8   5.5  0.09 diodes  0.58 Q1  -0.03 C1  0.02   0.0      -
+* fast_cold awake     8  10.6  2.15 Q1      0.73 Q3   0.08 C1  0.81  25.2      -
+* fast_cold awake     0  10.6  2.12 Q1      0.79 Q3   0.12 C1  0.80  23.8   3.50
+* fast_cold asleep    8  10.6  0.16 Q1      0.30 Q1  -0.09 C2  0.02   0.0      -
+* tt        awake     8   2.4  2.86 Q2      1.74 Q3  -0.28 C1  0.78  50.9      -
+* tt        awake     0   2.4  2.81 Q2      1.76 Q3  -0.30 C1  0.77  48.5  13.50
+* tt        asleep    8   2.4  0.09 diodes  0.55 Q1  -0.01 X   0.06   0.0      -
+* tt        awake     8   3.1  3.03 Q2      1.74 Q3  -0.43 C1  0.74  46.6   9.17
+* tt        awake     0   3.1  3.07 Q2      1.81 Q3  -0.45 C1  0.70  43.5  20.67
+* tt        asleep    8   3.1  0.08 diodes  0.68 Q1  -0.03 X   0.03   0.0      -
+* tt        awake     8   5.5  2.93 Q2      1.46 Q3  -0.13 C1  0.74  29.2      -
+* tt        awake     0   5.5  2.88 Q2      1.42 Q3  -0.12 C1  0.70  27.8  24.50
+* tt        asleep    8   5.5  0.07 Q1      0.53 Q1  -0.03 C1  0.02   0.0      -
+* tt        awake     8  10.6  2.06 Q1      0.62 Q3   0.18 C3  0.77  22.6      -
+* tt        asleep    8  10.6  0.17 Q1      0.27 Q1  -0.08 C2  0.02   0.0      -
 *
-* The largest VCE and reverse VEB come at fast_cold, 2.4 GHz, the trimmed
-* code and awake, which blocker_stress.sp runs for their rows. The lowest
-* junction to the substrate (C1, in the first nanosecond of the tone) comes
-* at fast_cold, 3.1 GHz, code 0, and the longest recovery at tt, 3.1 GHz,
-* code 0, both awake, which this deck runs for theirs. Asleep, no case
-* comes near a limit. The supply current over the held tone is printed
+* All the worst cases are awake; asleep every case holds every limit (Q1's
+* reverse VEB 0.68 V at most). The largest VCE and reverse VEB come at
+* fast_cold, 2.4 GHz and the trimmed code, which blocker_stress.sp runs for
+* their rows; the lowest junction to the substrate (C1, in the first
+* nanosecond of the tone) at fast_cold, 3.1 GHz and code 0, which
+* blocker_substrate.sp runs; the longest recovery at tt, 5.5 GHz and code 0,
+* which this deck runs. The supply current over the held tone is printed
 * beside the 11.2 mA that the VDD spine was sized for (layout/lna_core.py,
 * SWITCH_MA and the mirror's 0.5 mA).
 
@@ -70,7 +74,7 @@
 .include $ROOT/models/straps.sp
 .include $ROOT/benches/fixture.sp
 
-.param bfreq=3.1e9 blevel=0.6325 bcode=0 brecord=150n
+.param bfreq=5.5e9 blevel=0.6325 bcode=0 brecord=150n
 .option method=gear
 .csparam bfreq={bfreq}
 .csparam bcode={bcode}
