@@ -8,16 +8,20 @@
 * envelope, rising over 20 to 21 ns, held to 221 ns, by when VB1 has
 * settled, and falling to 222 ns. 0 dBm available is 0.6325 V EMF
 * amplitude. bfreq sets the blocker's frequency, blevel its EMF amplitude,
-* bcode the code (-1 for the trimmed code) and brecord the record after
-* the tone. blocker_measure.inc prints the stress figures. pufstacklna.blocker
-* reads the recovery from v(rfout): the 6 GHz gain over whole periods after
-* the tone's end against its value over 5 to 20 ns.
+* bcode the code (-1 for the trimmed code) and brecord the record after the
+* tone, 120 ns, which reads a recovery up to 110 ns. blocker_measure.inc
+* prints the stress figures. pufstacklna.blocker reads the recovery from
+* v(rfout): the 6 GHz gain over whole periods after the tone's end against
+* its value over 5 to 20 ns.
 *
 * The time step and the largest step are a twentieth of the blocker's period
 * or of the 6 GHz tone's, whichever is shorter. With the trapezoidal rule a
 * 0 dBm tone stopped runs with 'Timestep too small' (Q1 at 29 ns at 5.5 GHz
-* and fast_cold, Q2 at 61 ns at 3.1 GHz and tt); with Gear integration
-* every case below runs.
+* and fast_cold, Q2 at 61 ns at 3.1 GHz and tt, schematic). Gear
+* integration ran every case of the table below, but stopped at 56 ns in
+* xhelper on the extraction at slow_hot, and in Q1 at +9 dBm in the
+* staircase of blocker_rating.sp; with abstol 0.1 nA and vntol 10 uV
+* (chgtol 1 fC) both run.
 *
 * Cases. Each row's worst frequency, code and state were found once, outside
 * CI, on the schematic at 1.89 V, fast_cold and tt, on the circuit without
@@ -74,8 +78,8 @@
 .include $ROOT/models/straps.sp
 .include $ROOT/benches/fixture.sp
 
-.param bfreq=5.5e9 blevel=0.6325 bcode=0 brecord=150n
-.option method=gear
+.param bfreq=5.5e9 blevel=0.6325 bcode=0 brecord=120n
+.option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .csparam bfreq={bfreq}
 .csparam bcode={bcode}
 .csparam brecord={brecord}

@@ -22,7 +22,7 @@
 
 .param bfreq=3.1e9
 .csparam bfreq={bfreq}
-.option method=gear
+.option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
 
 * ------------------------------------------------------------------------------
 * Tone and blocker
@@ -72,6 +72,9 @@ tran $time_step $record_end 0 $time_step
 * ------------------------------------------------------------------------------
 * Each step against the rows' limits
 * ------------------------------------------------------------------------------
+* vectors of the transient's own plot
+let steps = 9
+let levels_dbm = vector(steps)*3 - 15
 let ground = v(chip_ground)
 let vce = max(max(max(v(xlna.c1) - v(xlna.e1), v(xlna.xcore.c2) - v(xlna.e2)),
 + max(v(xlna.c3) - v(xlna.e3), v(xlna.vc3f) - v(xlna.e3feed))),
