@@ -18,10 +18,12 @@
 * or of the 6 GHz tone's, whichever is shorter. With the trapezoidal rule a
 * 0 dBm tone stopped runs with 'Timestep too small' (Q1 at 29 ns at 5.5 GHz
 * and fast_cold, Q2 at 61 ns at 3.1 GHz and tt, schematic). Gear
-* integration ran every case of the table below, but stopped at 56 ns in
-* xhelper on the extraction at slow_hot, and in Q1 at +9 dBm in the
-* staircase of blocker_rating.sp; with abstol 0.1 nA and vntol 10 uV
-* (chgtol 1 fC) both run.
+* integration ran every case of the table below, but stopped in xhelper on
+* the extraction at slow_hot (at 56 ns; with abstol 0.1 nA, vntol 10 uV and
+* chgtol 1 fC at 202 ns) and in Q1 at +9 dBm in the staircase of
+* blocker_rating.sp. With those tolerances and gmin 0.1 nS as well, the
+* extraction at slow_hot ran the tone through (14.5 minutes for 230 ns with
+* the code sweep).
 *
 * Cases. Each row's worst frequency, code and state were found once, outside
 * CI, on the schematic at 1.89 V, fast_cold and tt, on the circuit without
@@ -79,7 +81,7 @@
 .include $ROOT/benches/fixture.sp
 
 .param bfreq=5.5e9 blevel=0.6325 bcode=0 brecord=120n
-.option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
+.option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10
 .csparam bfreq={bfreq}
 .csparam bcode={bcode}
 .csparam brecord={brecord}

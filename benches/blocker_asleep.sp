@@ -22,7 +22,7 @@
 
 .param bfreq=3.1e9 blevel=0.6325
 .csparam bfreq={bfreq}
-.option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
+.option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10
 
 * ------------------------------------------------------------------------------
 * Tone and blocker

@@ -17,7 +17,7 @@
 .include $ROOT/benches/fixture.sp
 
 .param bfreq=3.1e9 blevel=0.6325 bcode=0
-.option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
+.option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-10
 .csparam bfreq={bfreq}
 .csparam bcode={bcode}
 
