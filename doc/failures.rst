@@ -642,3 +642,82 @@ side (`signoff sim ... wake wake_slept wake_cold --corner slow_hot`, `c`
 extraction), the longest took 15 minutes 20 seconds, and every wake row was
 met: wake-up 58.3 ns from both states, current within -0.17%, first wake
 52.7 ns.
+
+8. In-band blocker
+==================
+
+The runs below are schematic runs at 1.89 V, code 8 unless stated, with a
+0 dBm tone at the antenna rising over 1 ns and a -40 dBm tone at 6 GHz
+beside it. The clamps of sections 8.2 to 8.4 are on the branches of the
+blocker work and not in the core: none is drawn yet, and the rows stay in
+signoff/pending with the figures of the core without clamps.
+
+8.1 A blocker run that stopped in Q1
+------------------------------------
+
+With the trapezoidal rule the 0 dBm tone stopped the run with 'Timestep too
+small' in Q1 at 29 ns (5.5 GHz, fast_cold) and in Q2 at 61 ns (3.1 GHz,
+tt). Gear integration ran every schematic case, but on the extraction at
+slow_hot it stopped in xhelper at 56 ns, and at 202 ns with abstol 0.1 nA,
+vntol 10 uV and chgtol 1 fC. Fix: the blocker decks run Gear with those
+tolerances and gmin 0.1 nS, with which the extraction at slow_hot ran the
+tone through (benches/blocker.sp, header).
+
+8.2 Q2 and Q3 over 1.5 V: clamps at E3, C2, C3 and B2
+-----------------------------------------------------
+
+When Q2 cuts off, Lpk's current runs through Cc3 into E3; past Q3's 4.8 mA
+bias Q3 cuts off and E3 and C2 fly up together (C2 3.4 V, E3 2.6 V at tt,
+3.1 GHz), which puts Q2 at 3.44 V and Q3's emitter-base junction 2.36 V in
+reverse (fast_cold). Attempts, each at fast_cold and 3.1 GHz unless stated:
+
+- Two diode-connected npn13G2 Nx=10 from E3 to VSS: Q3's reverse VEB fell
+  to 0.23 V, but the clamp's rectified current returned through Q3 and
+  pulled VC3F to 0.65 V and C3 to -0.33 V; Q3 still reached 2.17 V and Q2
+  1.84 V.
+- With base-collector diodes (rated 3.8 V in reverse) from C2 to VC3F and
+  both ways between C3 and VC3F, and two diodes from RAIL to B2: Q2 1.66 V
+  and Q3 1.64 V over the whole run, 1.51 and 1.52 V while the tone is held,
+  Q3 never reversed. The peaks come at the tone's edges, where X falls to
+  about 0.1 V and B2 collapses, both driven by Q1's current pulses. Code 0
+  gives 1.71 and 1.75 V. S21 rose by up to 0.5 dB (the clamps' junction
+  capacitance retunes the interstage) and NF fell by 0.02 dB at tt.
+- Emitter-base diodes both ways across Le2: Q2 only from 1.84 to 1.77 V,
+  and S21 at slow_hot 0.83 dB lower. Removed.
+- A follower holding X up from the VB2 divider: X's lowest point rose from
+  -0.28 to 0.19 V, Q2 only from 1.75 to 1.73 V, and Q1 rose from 1.66 to
+  2.15 V. Holding X moves the stress from Q2 to Q1. Removed.
+
+8.3 Q1 over 1.5 V and C1 below VSS: clamps at C1, X and across Q1
+-----------------------------------------------------------------
+
+Q1 reached 1.73 V at 3.1 GHz and 2.26 V at 5.5 GHz (fast_cold), and C1 fell
+to -0.52 V. Attempts:
+
+- Diode-connected npn13G2 Nx=4 both ways between C1 and X: Q1 1.43 V held
+  at 3.1 GHz, but 2.09 V at 5.5 GHz, where E1 falls to -0.6 V while X sits
+  near 0.5 V.
+- A VBE-multiplier clamp across Q1 (npn13G2 Nx=10 from C1 to E1 on a
+  divider) at ratios of 1.37 VBE, with X's clamp at 1.45 VBE: the figure
+  was met, but the clamp idled 0.47 mA at slow_hot and code 0, since the
+  ratio times -2 mV/K lowers its onset at 85 C. At 1.5 with 58 fF of RF
+  tap Q1 reached 1.61 V at 5.5 GHz; at 1.4 with 70 fF, 1.52 V.
+- Ratios of 1.55 (with a 150 fF tap) and 1.6 for X's clamp: Q1 1.45 V at
+  most from 2.4 to 10.6 GHz at fast_cold and slow_hot, with 0.13 to 0.18 mA
+  more idle current, S21 up by 0.1 to 0.4 dB and S11 0.3 dB worse at
+  slow_hot. C1 still falls to -0.44 V in the first cycles at 3.1 GHz and X
+  to -0.37 V at 2.4 GHz (fast_cold), against the substrate row's -0.3 V.
+- An input limiter at B1 was not built: at 0 dBm B1 swings +0.53/-0.69 V
+  against VB1, so a zero-biased junction there barely conducts, and one
+  biased to start near -10 dBm carries about a microamp an emitter at 85 C,
+  whose shot noise the noise bench would see.
+
+8.4 VB1's recovery
+------------------
+
+VB1 falls by up to 0.21 V at slow_hot and 3.1 GHz after a 200 ns tone
+(0.730 to 0.522 V at code 0), but the 6 GHz gain is back within 1 dB
+46.5 ns after the tone at worst (50.0 ns before the clamps of 8.3), and
+VB1 is back within 4 mV 50 ns after it. No recharge was built, so the
+EN-gated path with its threshold from a replica of the reference diode
+(design review, finding 45) is not needed on this core.
