@@ -9,6 +9,7 @@ import sys
 import numpy
 
 from pufstacklna.tone import ToneError, tone_amplitude
+from pufstacklna import wake
 from pufstacklna.wake import envelope
 from pufstacklna.wrdata import WrdataError, column, in_run_folder, read_wrdata
 
@@ -74,16 +75,7 @@ def recovery(t, y, freq, tone_end, reference, window_db=WINDOW_DB):
 
 def parse_run(text):
     """NAME=FILE@END, with the blocker's end in s."""
-    try:
-        name, rest = text.split("=", 1)
-        path, end = rest.rsplit("@", 1)
-        end = float(end)
-    except ValueError:
-        raise argparse.ArgumentTypeError(
-            f"run {text!r} is not NAME=FILE@END") from None
-    if not name.isidentifier() or not path or not math.isfinite(end):
-        raise argparse.ArgumentTypeError(f"run {text!r} is not NAME=FILE@END")
-    return name, path, end
+    return wake.parse_run(text, "END")
 
 
 def main(argv=None):

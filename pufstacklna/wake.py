@@ -74,17 +74,18 @@ def wake_up(t, y, freq, t_edge, window_db=WINDOW_DB):
 # Command line
 # ------------------------------------------------------------------------------
 
-def parse_run(text):
-    """NAME=FILE@EDGE, with the edge time in s."""
+def parse_run(text, mark="EDGE"):
+    """NAME=FILE@TIME, with the time of the run's edge in s."""
+    form = f"NAME=FILE@{mark}"
     try:
         name, rest = text.split("=", 1)
         path, edge = rest.rsplit("@", 1)
         edge = float(edge)
     except ValueError:
         raise argparse.ArgumentTypeError(
-            f"run {text!r} is not NAME=FILE@EDGE") from None
-    if not name.isidentifier() or not path:
-        raise argparse.ArgumentTypeError(f"run {text!r} is not NAME=FILE@EDGE")
+            f"run {text!r} is not {form}") from None
+    if not name.isidentifier() or not path or not math.isfinite(edge):
+        raise argparse.ArgumentTypeError(f"run {text!r} is not {form}")
     return name, path, edge
 
 
