@@ -721,3 +721,14 @@ VB1 falls by up to 0.21 V at slow_hot and 3.1 GHz after a 200 ns tone
 VB1 is back within 4 mV 50 ns after it. No recharge was built, so the
 EN-gated path with its threshold from a replica of the reference diode
 (design review, finding 45) is not needed on this core.
+
+8.5 The clamps of 8.2 and 8.3 together
+--------------------------------------
+
+With both sets of clamps in the schematic, blocker_stress (2.4 GHz,
+trimmed code, fast_cold, 1.89 V) gave Q1 1.32 V, Q2 1.61 V and Q3 1.62 V,
+no emitter-base junction in reverse, and 61.8 mA from the supply against
+11.1 mA; but xhelper, the sleep block's follower from RAIL to X, reached
+1.98 V, since X still falls to -0.33 V. blocker_substrate (3.1 GHz, code 0)
+gave -0.26 V, within the row's -0.3 V. X's fall below VSS, driven by Q1's
+current pulses into Cbyp, is the next cause to remove.
