@@ -890,3 +890,91 @@ the wake-up, the average at tt is 0.203 mW at 1% duty (a 10 us window every
 1 ms) and 20.3 uW at 0.1% (every 10 ms), from the supply power at code 8
 (20.08 mW, IREF included) and the sleep current with IREF removed
 (2.5 nA, 4.6 nW), both from the CI run above.
+
+10. In-band blocker
+===================
+
+10.1 Benches and rows
+---------------------
+
+A 0 dBm tone at the antenna (0.6325 V EMF behind 50 ohm), rising over 1 ns,
+held 200 ns and falling over 1 ns, stands for a phone's WLAN transmission
+next to the patch; a -40 dBm tone at 6 GHz runs beside it. Three benches run
+the worst case of each row at the four CI corners and 1.89 V: blocker_stress
+(2.4 GHz, trimmed code) for the largest VCE and reverse VEB,
+blocker_substrate (3.1 GHz, code 0) for the lowest node that forms a
+junction to the substrate, and blocker (5.5 GHz, code 0) for the recovery,
+the time from the tone's end to the 6 GHz gain within 1 dB of its value
+before it. The cases were found once on the schematic at fast_cold and tt,
+at 2.4, 3.1, 5.5 and 10.6 GHz, codes 0 and trimmed, awake and asleep; the
+table is in benches/blocker.sp. Asleep every limit held.
+
+10.2 Figures
+------------
+
+The table below gives the figures of the CI run of 3adac7f in a fresh clone
+(2026-12-26), on the capacitance-only extraction, on the core as it is:
+without clamps. The first three rows are not met, and stay open in
+signoff/pending; clamps that meet them have been tried on the schematic
+only (doc/failures.rst, section 8) and are not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 20 12 10 10 10 10
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Largest VCE of any npn13G2 (V)
+     - 2.4 GHz, trimmed code; Q2
+     - 1.5 max
+     - 2.84
+     - 2.60
+     - 2.27
+     - 3.23
+   * - Largest reverse VEB of any npn13G2 (V)
+     - as above; Q3
+     - 1.0 max
+     - 1.63
+     - 1.29
+     - 1.02
+     - 2.16
+   * - Lowest node to the substrate (V)
+     - 3.1 GHz, code 0; C1
+     - -0.3 min
+     - -0.51
+     - -0.49
+     - -0.32
+     - -0.56
+   * - Recovery of the 6 GHz gain (ns)
+     - 5.5 GHz, code 0
+     - 100 max
+     - 28.7
+     - 26.8
+     - 33.3
+     - 27.0
+   * - Supply current under the tone (mA)
+     - 2.4 GHz, trimmed code; 11.2 mA drawn for
+     - none
+     - 50.1
+     - 45.6
+     - 36.3
+     - 60.6
+   * - VB1 at the tone's end (V)
+     - 3.1 GHz, code 0; before the tone
+     - none
+     - 0.66; 0.78
+     - 0.67; 0.84
+     - 0.52; 0.73
+     - 0.80; 0.82
+
+The supply current under the tone is three to six times the 11.2 mA that
+the VDD spine and the rail switch were drawn for; those straps have not
+yet been checked against the kit's limits at that current. The absolute maximum input per frequency
+is not yet stated: one staircase of levels (benches/blocker_rating.sp, tt,
+2.4 GHz, schematic) held the VCE row up to -9 dBm, and ``make
+blocker-rating`` has not been run at every frequency and corner.

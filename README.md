@@ -79,9 +79,11 @@ procedure picks for the corner (code 8; 9 at slow_cold and slow_hot);
 power is taken at the nominal code 8. EN is high except in the sleep and
 wake benches. The worst column is the worst of tt, slow_cold, slow_hot and
 fast_cold; rows marked 1.89 V run at that supply at every corner. The wake rows come from
-the CI run of 2026-12-26 (SIGNOFF PASS for both configurations), where the
-wake-up transients run as three benches; that run gave every other row as
-below.
+the CI run of a023911 (2026-12-26, SIGNOFF PASS for both configurations),
+where the wake-up transients run as three benches, and the blocker rows
+from the CI run of 3adac7f (2026-12-26, SIGNOFF OPEN: the three blocker
+stress rows are open in signoff/pending, since the core has no clamps yet;
+datasheet section 10); both runs gave every other row as below.
 
 | Figure | Bench | Limit | tt | Worst corner |
 |---|---|---|---|---|
@@ -110,6 +112,10 @@ below.
 | Core current 200 ns after EN against the code sweep's, long sleep (project row) | wake | within 1% | +0.04% | -0.36%, slow_cold |
 | Core current as above, 10 us after EN fell (project row) | wake_slept | within 1% | +0.06% | -0.28%, slow_cold |
 | First wake after power-up with EN low (project row) | wake_cold | 400 ns or less | 43.7 ns | 52.7 ns, slow_hot |
+| Largest npn13G2 VCE under a 0 dBm blocker, 2.4 GHz, 1.89 V (project row) | blocker_stress | 1.5 V or less | 2.84 V | 3.23 V, fast_cold: not met, pending |
+| Largest reverse VEB under a 0 dBm blocker (project row) | blocker_stress | 1.0 V or less | 1.63 V | 2.16 V, fast_cold: not met, pending |
+| Lowest node to the substrate under a 0 dBm blocker, 3.1 GHz, code 0 (project row) | blocker_substrate | -0.3 V or more | -0.51 V | -0.56 V, fast_cold: not met, pending |
+| 6 GHz gain within 1 dB after a 0 dBm blocker, 5.5 GHz, code 0 (project row) | blocker | 100 ns or less | 28.7 ns | 33.3 ns, slow_hot |
 | Core gain at 6 GHz, code 8, `rc` extraction (lna_core) | core | 8 dB or more | 13.28 dB | 11.92 dB, slow_hot |
 
 The datasheet, doc/datasheet.rst, gives every figure with its limit and
