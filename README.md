@@ -220,13 +220,16 @@ Netgen, signoff and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` checks
 those tools, installs make from Debian where it is missing and calls
 `make test`.
 
-One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-25), on
-the core with its sleep mode (commit f332d17), took 3321 s for `make test`
-on 8 cores; its verdicts were `SIGNOFF PASS` for lna_core and for
-pufstacklna, with 503 pytest tests passed and signoff/pending empty. `make`
-in another fresh clone with an empty HOME and no PDK_ROOT, of commit
-78a21c2, which changes only records after it, took 25 minutes and met
-every row at tt.
+One whole `.ci/run` in a fresh clone with an empty HOME (2026-12-26), of
+commit 3adac7f with the blocker benches, took 4858 s for `make test` on
+8 cores; 550 pytest tests passed, lna_core was `SIGNOFF PASS`, and
+pufstacklna `SIGNOFF OPEN`, with the three blocker stress rows the only
+rows not met, each on signoff/pending, and its three planted faults
+caught. Commits after it change records, signoff/pending's reasons and the
+parser that the wake-up and recovery measurements share. The run before
+it, of a023911, gave `SIGNOFF PASS` for both configurations in 3829 s.
+`make` in a fresh clone with an empty HOME and no PDK_ROOT of commit
+6d493e3 took 33.5 minutes and met every row at tt.
 
 ## 5. Sign-off
 
@@ -237,11 +240,13 @@ project's benches and rows in signoff/pufstacklna.toml; the drawn core has
 its own configuration, signoff/lna_core.toml. Every row or part that is not
 met or not built yet stands in signoff/pending, which CI prints; while it
 holds a row, the verdict of signoff/pufstacklna.toml is `SIGNOFF OPEN` at
-best. It holds two items of the project's own, which gate nothing:
-`npn_band_resistance`, the resistance that Magic's extraction gives no
-band touching an npn13G2, for which the strap model stands in, and
+best. It holds the three blocker stress rows (datasheet section 10), which the
+core without clamps misses, and items of the project's own, which gate
+nothing: `npn_band_resistance`, the resistance that Magic's extraction
+gives no band touching an npn13G2, for which the strap model stands in;
 `internal_straps`, the two straps inside the core that move S21 by more
-than 0.05 dB and are not in the benches yet. The stretch rows for the
+than 0.05 dB and are not in the benches yet; and the blocker's clamps,
+planted fault, rating record and absolute maximum ratings, not built yet. The stretch rows for the
 noise figure (4 dB) and IIP3 (-5 dBm) are met at every corner, by 0.18 dB
 and 4.0 dB at their worst.
 
