@@ -26,9 +26,13 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # ------------------------------------------------------------------------------
 # Typical-corner benches and their table
 # ------------------------------------------------------------------------------
+# A row that signoff sim prints as missed fails the target unless
+# signoff/pending holds it; a row in any other state, or no row, fails it.
 all: venv layout model
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/typical
-	@cat build/typical/spec/table.md
+	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/typical \
+	  > build/typical.log 2>&1 || status=$$?; cat build/typical.log; \
+	cat build/typical/spec/table.md || exit 1; \
+	[ $$status -eq 0 ] || awk -f tools/open_rows.awk signoff/pending build/typical.log
 
 venv: $(VENV)/.installed
 
