@@ -200,7 +200,7 @@ doc/extraction.rst. The picture, with the TopMetal2 grid, comes from
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core, runs every bench at the typical corner on it and prints the table of their rows |
+| `make` | draws the core, runs every bench at the typical corner on it and prints the table of their rows; it fails on a missed row that signoff/pending does not hold open (tools/open_rows.awk) |
 | `make test` | rebuilds the device tables, runs pytest, draws the core and measures its own layout rules, then `signoff run` on each configuration in signoff/, whole; this is what CI runs |
 | `make layout` | build/gds/lna_core.gds from layout/lna_core.py, and its LEF abstract build/gds/lna_core.lef |
 | `make rules` | LU.b and the wide-line spacing rules on the drawn core, by the project's own script |
@@ -209,6 +209,7 @@ doc/extraction.rst. The picture, with the TopMetal2 grid, comes from
 | `make model` | build/models/lna.osdi from models/lna.va, by OpenVAF |
 | `make model-fit`, `make two-tone`, `make trim-sweep` | the model bench at the four corners, then the model alone: S-parameters against the transistors, the two-tone sweep and the trim-code sweep, with records in build/sweeps and the plots doc/model_fit.png, doc/two_tone.png and doc/trim_sweep.png, outside CI |
 | `make two-tone-transistors` | the transistors' own two-tone sweep at 4 GHz at tt and slow_cold (records/records.toml), outside CI |
+| `make blocker-rating` | the staircase of blocker levels at four frequencies and the four CI corners (records/records.toml), build/blocker/rating.txt, outside CI |
 | `make crossings` | every bench once at the six crossings of crossings/crossings.toml, outside CI |
 | `make rc-record` | every bench at the four CI corners, with the trim rows' mismatch samples, on the `rc` extraction (extraction/rc.toml) and on the capacitance-only one, and doc/extraction.rst from both, outside CI; four to five hours on eight cores, and a stopped record keeps each bench it finished |
 
