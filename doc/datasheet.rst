@@ -973,8 +973,10 @@ only (doc/failures.rst, section 8) and are not drawn.
      - 0.80; 0.82
 
 The supply current under the tone is three to six times the 11.2 mA that
-the VDD spine and the rail switch were drawn for; those straps have not
-yet been checked against the kit's limits at that current. The absolute maximum input per frequency
+the VDD spine and the rail switch were drawn for. The strap table that
+``make layout`` prints rates the VDD spine (TopMetal2, 20 um) at 320 mA
+and RAIL over the switch at 288 mA, above the 60.6 mA at fast_cold; the
+other straps on the current's path have not been checked at that current. The absolute maximum input per frequency
 is not yet stated: one staircase of levels (benches/blocker_rating.sp, tt,
 2.4 GHz, schematic) held the VCE row up to -9 dBm, and ``make
 blocker-rating`` has not been run at every frequency and corner.
