@@ -230,7 +230,8 @@ caught. Commits after it change records, signoff/pending's reasons and the
 parser that the wake-up and recovery measurements share. The run before
 it, of a023911, gave `SIGNOFF PASS` for both configurations in 3829 s.
 `make` in a fresh clone with an empty HOME and no PDK_ROOT of commit
-6d493e3 took 33.5 minutes and met every row at tt.
+fdc0c55 took 24 minutes and met every row at tt but the three blocker
+stress rows, which signoff/pending holds open.
 
 ## 5. Sign-off
 
