@@ -407,6 +407,11 @@ model in place), EN high.
 
 .. image:: curves_corners.png
 
+The trim sweep, the two-tone sweeps and the model fit below are runs on
+the core of 2026-12-24, before the sleep mode and the retuning for the
+stretch rows. Section 4 gives the final core's rows, and its iip3 row
+supersedes their intercepts at 4 GHz.
+
 The trim sweep below gives S21 at 6 GHz and the core current at each of the
 16 codes on the model, whose card the model bench fitted at each corner;
 the circles mark the fitted codes (``make trim-sweep`` on 2026-12-24,
@@ -417,8 +422,7 @@ record in build/sweeps).
 The two-tone sweep below runs two tones 100 MHz apart on the model at
 4 GHz and at the band's edges, from -40 to 0 dBm per tone; the intercepts
 come from the slope-1 and slope-3 lines fitted from -40 to -25 dBm
-(``make two-tone`` on 2026-12-24). Above about -10 dBm per tone the
-model's cubic term has no physical meaning.
+(``make two-tone`` on 2026-12-24).
 
 .. image:: two_tone.png
 
@@ -472,11 +476,9 @@ powers and beside the model bench's single point at -30 dBm, in dBm.
      - -0.45
      - -0.44
 
-On the transistors the third-order products follow slope 3 up to about
--22.5 dBm per tone and then rise by about 20 dB within 2.5 dB of input
-(at tt, -55.9 dBm at -22.5 dBm in and -35.9 dBm at -20 dBm in), where the
-two tones' peak current reaches Q3's bias. The compression row's single
-tone at -18 dBm carries less peak current than two tones of -20 dBm each.
+On the final core the transistors' third-order products already leave
+the slope-3 line below -22.5 dBm per tone; section 8 says where the
+model's products hold.
 
 The model against the transistors over 1 to 14 GHz is shown below
 (``make model-fit`` on 2026-12-24); from 3.1 to 10.6 GHz the two differ by
@@ -488,10 +490,14 @@ The model against the transistors over 1 to 14 GHz is shown below
 =================
 
 The DAC holds 17 fixed units of IREF/52 and a binary set of 1, 2, 4 and 8
-units, so the core current rises by about 4% of its target for each code
-step and codes 0 to 15 span about -32% to +28% of code 8. Production
-measures the VDD pin current with the part idle at each of the 16 codes,
-IREF excluded, and hands the readings to the procedure:
+units, so each code step adds one unit: codes 0 and 15 hold 17 and 32
+units against 25 at code 8. The core current spans less than that ratio,
+because branches that do not scale with the code (the VB2 divider, the
+floor devices' reference, base currents) add to every reading. The trim
+bench prints the largest step, not the span: the largest of 10 mismatch
+samples is 4.28 to 4.42% of the target at the four corners (section 4).
+Production measures the VDD pin current with the part idle at each of the
+16 codes, IREF excluded, and hands the readings to the procedure:
 
 ::
 
@@ -720,11 +726,12 @@ one corner takes 47 to 61 s of CPU. To use the model in a deck:
 
 The card's ``code`` parameter sets the trim code; ``code_fit`` is the code
 it was fitted at. The model holds from about 1.5 to 14 GHz, where it was
-fitted. Its cubic term has no saturation, so its third-order products are
-true only well below compression; on the transistors the products leave
-the slope-3 line above about -22.5 dBm per tone, where the two tones'
-peak current approaches Q3's bias (section 5). Its noise, input and output
-admittances and cubic term are those of the fitted code at every code.
+fitted. Its cubic term has no saturation, and on the final core the
+transistors' third-order products already leave the slope-3 line below
+-22.5 dBm per tone, so the model's third-order products hold only at and
+below the -30 dBm per tone at which its cubic term is fitted. Its noise,
+input and output admittances and cubic term are those of the fitted code
+at every code.
 
 9. Sleep mode
 =============
